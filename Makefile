@@ -6,7 +6,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim test signoff pending layout model-fft datasheet clean
+.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep gain layout model-fft datasheet clean
 
 all: netlist rtl
 
@@ -43,6 +43,23 @@ signoff: netlist rtl
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# CONVERGENCE AND TAP SWEEP
+# Outside CI: each takes one to several hours of one core.
+convergence: netlist rtl
+	$(PYTHON) scripts/convergence.py --corner tt --vdd 1.8 --temp 27 --out $(BUILD)/convergence
+	$(PYTHON) scripts/convergence.py --corner ff --vdd 1.98 --temp 125 --out $(BUILD)/convergence
+
+TAP_SWEEP := 7.9 7.95 8.0 8.05 8.2 8.4 8.6 8.8 9.0 9.05 9.1
+tap-sweep: netlist rtl
+	$(PYTHON) benches/transfer.py --corner tt --vdd 1.8 --temp 27 --intervals $(TAP_SWEEP) --out $(BUILD)/tap_sweep
+
+# RESIDUAL GAIN, ONE SAMPLE WITHOUT MISMATCH
+# The converged gain bench costs about 9 minutes of one core a sample, so its 48 mismatch
+# samples stay out of CI until the bench is cheaper; this runs the nominal sample.
+gain: netlist
+	$(PYTHON) scripts/spice_run.py benches/gain.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/gain/$(CORNER)
+	SIGNOFF_DIR=$(BUILD)/gain/$(CORNER) SIGNOFF_VDD=$(VDD) $(PYTHON) benches/gain_post.py
 
 # NOT BUILT YET
 layout model-fft datasheet:

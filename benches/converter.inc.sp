@@ -7,11 +7,12 @@
 .include ../spice/stage2.sp
 
 * SIMULATOR
-* KLU, device bypass and looser tolerances cut a whole-converter run to about 40%
-* and moved the tap delay by 0.6% against the defaults. rshunt gives the integrator
-* and latch nodes a DC path of 1 TOhm, without which the operating point took minutes
-* or failed; it leaks 1 pA from C1, against a droop limit of 7 nA.
-.options klu bypass=1 reltol=3e-3 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
+* Reltol sets the tolerance on V1, where a unit is 21 to 39 mV: 1e-3 allows about 1 mV,
+* and its steps match a reference at 1e-4 without bypass (doc/convergence.md). The
+* output path's XSPICE devices force trtol to 1. rshunt gives the integrator and latch
+* nodes a DC path of 1 TOhm, without which the operating point took minutes or failed;
+* it leaks 1 pA from C1, against a droop limit of 7 nA.
+.options klu bypass=1 reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 * Path A's shared node in the edge select has only its keeper while no gate is selected.
 .nodeset v(xdut.xselect.x)={vdd}
 

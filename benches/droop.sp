@@ -38,11 +38,19 @@ XM3 IBF IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58
 VREFS VREFS 0 {vdd/2}
 RREF VREFS VREF 37.5k
 CREF VREF 0 2p
+VREFLS VREFLS 0 {0.48*vdd}
+RREFL VREFLS VREFL 37.5k
+CREFL VREFL 0 0.5p
+VREFHS VREFHS 0 {0.52*vdd}
+RREFH VREFHS VREFH 37.5k
+CREFH VREFH 0 0.5p
 
 * STAGE 1
-XS1 A B RST1 SWAP CMP1 HOLD VREF IBP IBF V1 V1F D1 D1B VDD VSS stage1
-XLD1 D1 D1L VDD VSS bench_inverter
-XLD1B D1B D1BL VDD VSS bench_inverter
+XS1 A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS stage1
+XLD7 SEL7 SEL7L VDD VSS bench_inverter
+XLD8 SEL8 SEL8L VDD VSS bench_inverter
+XLD9 SEL9 SEL9L VDD VSS bench_inverter
+XLD10 SEL10 SEL10L VDD VSS bench_inverter
 
 .options reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .save v(V1) v(A) v(B)

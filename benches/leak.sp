@@ -32,15 +32,21 @@ XM1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58
 VREFS VREFS 0 {vdd/2}
 RREF VREFS VREF 37.5k
 CREF VREF 0 2p
+VREFLS VREFLS 0 {0.48*vdd}
+RREFL VREFLS VREFL 37.5k
+CREFL VREFL 0 0.5p
+VREFHS VREFHS 0 {0.52*vdd}
+RREFH VREFHS VREFH 37.5k
+CREFH VREFH 0 0.5p
 
 * STAGE 1 COPIES
-.subckt leak_slice A B RST1 HI LO IBD VREF V1 VDD VSS
+.subckt leak_slice A B RST1 HI LO IBD VREF VREFL VREFH V1 VDD VSS
 XM1 IBP IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM2 IBF IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XS1 A B RST1 HI LO LO VREF IBP IBF V1 V1F D1 D1B VDD VSS stage1
+XS1 A B RST1 HI LO LO VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS stage1
 .ends
-XP A B RST1 HI LO IBD VREF V1P VDD VSS leak_slice
-XN A B RST1 HI LO IBD VREF V1N VDD VSS leak_slice
+XP A B RST1 HI LO IBD VREF VREFL VREFH V1P VDD VSS leak_slice
+XN A B RST1 HI LO IBD VREF VREFL VREFH V1N VDD VSS leak_slice
 
 .ic v(V1P)={vdd/2+2*unit} v(V1N)={vdd/2-2*unit}
 .options reltol=1e-4

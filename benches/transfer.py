@@ -11,12 +11,27 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from lasmir import deck, measure  # noqa: E402
 
 INTERVALS = (1.5, 4.75, 8.0, 11.25, 14.5)
-SETTLE = 6           # codes of loop settling before a window
 LATENCY = 3          # captures from the coarse code to DOUT
 WINDOW = 24
+SEARCHES = 10        # window starts tried by the D2 rule
+STAGE2_WEIGHT = 4    # D2's weight in the output path's recombination
 TREF = 24.39e-9
-TSTART = 5e-9  # first REF edge; the run starts in P3
+TSTART = 5e-9        # first REF edge; the run starts in P3
+FB_TAP_RUN = 1e-9    # FB delay of the tap-delay run
 BITS = ["dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
+SELECTS = ["xdut.sel7", "xdut.sel8", "xdut.sel9", "xdut.sel10"]   # D1 = -1, 0, 1, 2
+FLOPS = [f"xdut.q{tap}" for tap in range(1, 17)]
+NODES = BITS + ["xdut.v1", "xdut.vref", "xdut.vrefh", "xdut.d2"] + SELECTS + FLOPS
+
+# SAMPLING POINTS IN A CYCLE
+# V1 is read before REF and before comparator L, M and H clock at 6.1 ns, so each step is a
+# residual event or a removal with the comparators' kick. The decisions are read while they hold.
+AT_V1_BEFORE = -0.5e-9
+AT_V1_AFTER = 5.8e-9
+AT_FLOPS = 11e-9
+AT_D1 = 12e-9
+AT_CODE = 20e-9
+AT_D2 = 23.5e-9
 
 
 def converter_deck(title, corner, vdd, temp, body):
@@ -37,17 +52,17 @@ def running_start(vdd):
 def tap_delay_deck(corner, vdd, temp):
     body = "\n".join([
         running_start(vdd),
-        ".param fbdelay=1n",
-        ".save v(xdut.t4) v(xdut.t12)",
+        f".param fbdelay={FB_TAP_RUN}",
+        ".save v(xdut.t1) v(xdut.t4) v(xdut.t12) v(xdut.fbi)",
         f".tran 50p {TSTART + 3e-9} 0 200p",
-        f".meas tran t4 when v(xdut.t4)={vdd / 2} rise=1 from={TSTART - 0.5e-9}",
-        f".meas tran t12 when v(xdut.t12)={vdd / 2} rise=1 from={TSTART - 0.5e-9}",
+        *[f".meas tran {name} when v(xdut.{name})={vdd / 2} rise=1 from={TSTART - 0.5e-9}"
+          for name in ("t1", "t4", "t12", "fbi")],
     ])
     return converter_deck("Lasmir tap delay", corner, vdd, temp, body)
 
 
 def interval_deck(corner, vdd, temp, fbdelay, cycles, skew=0.0):
-    probes = " ".join(f"v({bit})" for bit in BITS) + " v(xdut.v1) v(xdut.vref)"
+    probes = " ".join(f"v({node})" for node in NODES)
     body = "\n".join([
         running_start(vdd),
         f".param fbdelay={fbdelay:.6e} tskew={skew:.6e}",
@@ -55,7 +70,8 @@ def interval_deck(corner, vdd, temp, fbdelay, cycles, skew=0.0):
         f".tran 50p {TSTART + cycles * TREF} 0 200p",
         ".control",
         "run",
-        f"wrdata dout.txt {probes}",
+        "rusage time",
+        f"wrdata record.txt {probes}",
         ".endc",
     ])
     return converter_deck(f"Lasmir transfer at {fbdelay * 1e12:.1f} ps", corner, vdd, temp, body)
@@ -69,18 +85,106 @@ def read_measure(text, name):
     raise measure.MeasureError(f"no value for {name} in the log")
 
 
-def read_record(folder, vdd, count):
-    """Codes sampled once a cycle, and the span of V1 - VREF over the run, in volts."""
-    data = np.loadtxt(pathlib.Path(folder) / "dout.txt")
-    if data.ndim != 2 or data.shape[1] != 2 * (len(BITS) + 2):
-        raise measure.MeasureError(f"dout.txt in {folder} has the wrong shape {data.shape}")
+def read_record(folder, vdd, cycles):
+    """Per-cycle samples of one interval run: codes, coarse codes, D1, D2 and V1 - VREF around
+    the residual event, and the waveform of V1 - VREF with VT."""
+    data = np.loadtxt(pathlib.Path(folder) / "record.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(NODES):
+        raise measure.MeasureError(f"record.txt in {folder} has the wrong shape {data.shape}")
     time = data[:, 0]
-    times = TSTART + np.arange(count) * TREF + 20e-9
-    levels = np.column_stack([measure.sample(time, data[:, 2 * index + 1], times) for index in range(len(BITS))])
-    codes = measure.decode_codes(levels, vdd)
-    settled = time > TSTART + SETTLE * TREF
-    v1 = data[settled, 2 * len(BITS) + 1] - data[settled, 2 * len(BITS) + 3]
-    return codes, (float(v1.min()), float(v1.max()))
+    wave = {node: data[:, 2 * index + 1] for index, node in enumerate(NODES)}
+    starts = TSTART + np.arange(cycles) * TREF
+
+    def at(node, offset, first=0):
+        return measure.sample(time, wave[node], starts[first:] + offset)
+
+    levels = np.column_stack([at(bit, AT_CODE) for bit in BITS])
+    selects = np.column_stack([measure.logic_levels(at(node, AT_D1), vdd) for node in SELECTS])
+    if np.any(selects.sum(axis=1) != 1):
+        raise measure.MeasureError(f"the D1 selects in {folder} are not one-hot in every cycle")
+    v1 = wave["xdut.v1"] - wave["xdut.vref"]
+    return {
+        "codes": measure.decode_codes(levels, vdd),
+        "coarse": sum(measure.logic_levels(at(node, AT_FLOPS), vdd) for node in FLOPS),
+        "d1": selects @ np.array([-1, 0, 1, 2]),
+        "d2": measure.logic_levels(at("xdut.d2", AT_D2), vdd),
+        "v1_before": measure.sample(time, v1, starts + AT_V1_BEFORE),
+        "v1_after": measure.sample(time, v1, starts + AT_V1_AFTER),
+        "time": time,
+        "v1": v1,
+        "vt": float(np.mean(wave["xdut.vrefh"] - wave["xdut.vref"])),
+    }
+
+
+def available_gb():
+    for line in pathlib.Path("/proc/meminfo").read_text().split("\n"):
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 2**20
+    raise OSError("no MemAvailable in /proc/meminfo")
+
+
+def run_intervals(texts, folders):
+    """Run the interval decks side by side, up to three on a machine of eight cores. A converter
+    run holds about 1.7 GB, mostly the kit's models, and signoff runs other benches beside this
+    one, so a further run starts only while 4 GB stay free."""
+    side_by_side = max(1, min(len(texts), 3 * len(os.sched_getaffinity(0)) // 8))
+    waiting = list(texts)
+    running = {}
+    while waiting or running:
+        while waiting and len(running) < side_by_side and (not running or available_gb() > 4):
+            key = waiting.pop(0)
+            running[key] = deck.start(texts[key], folders[key])
+        done = next(iter(running))
+        deck.finish(running.pop(done), folders[done])
+
+
+def report(records, tap_delay, fbi_after_t1, first, window, searches):
+    """Print the figures of the interval records, keyed by interval in tap delays."""
+    # UNIT AND VT
+    # One fit over every interval's removal steps, since each interval alone may hold a single D1 value.
+    unit, constant = measure.stage1_steps(
+        np.concatenate([record["v1_after"][first:-1] for record in records.values()]),
+        np.concatenate([record["v1_before"][first + 1:] for record in records.values()]),
+        np.concatenate([record["d1"][first:-1] for record in records.values()]))
+    vt = float(np.mean([record["vt"] for record in records.values()]))
+    print(f"unit_mv = {unit * 1e3:.3f}")
+    print(f"removal_constant_mv = {constant * 1e3:.3f}")
+    print(f"vt_units = {vt / unit:.3f}")
+
+    # MEANS, OFFSET AND RANGE
+    means, peaks = [], []
+    for interval, record in records.items():
+        name = str(interval).replace(".", "p")
+        # A D2 that alternates with one slip inside the record has no window with equal ends, so
+        # the first start is taken and its mean carries stage 2's ends back in.
+        try:
+            start = measure.d2_window_start(record["d2"], first, window, searches, LATENCY)
+        except measure.MeasureError as miss:
+            print(f"# {interval} taps: {miss}; window at {first} with the D2 end term added back")
+            start = first
+        correction = measure.d2_end_correction(record["d2"], start, window, LATENCY, STAGE2_WEIGHT)
+        mean = measure.window_mean(record["codes"], start, window) + correction
+        means.append(mean)
+        residual = (fbi_after_t1 + (interval * tap_delay - FB_TAP_RUN)) / tap_delay - (record["coarse"][first:-1] - 1)
+        offset = measure.residual_offset(record["d1"][first:-1], float(residual.mean()),
+                                         record["v1_before"][first], record["v1_before"][-1], unit)
+        settled = record["time"] > TSTART + first * TREF
+        peak = float(np.max(np.abs(record["v1"][settled]))) / unit
+        peaks.append(peak)
+        print(f"mean_code_{name} = {mean:.4f}")
+        print(f"window_start_{name} = {start}")
+        print(f"d2_end_term_{name} = {correction:.4f}")
+        print(f"offset_c_units_{name} = {offset:.3f}")
+        print(f"v1_peak_units_{name} = {peak:.2f}")
+        print(f"l_fires_{name} = {int(np.sum(record['d1'][first:] == -1))}")
+        print(f"# codes at {interval} taps: {' '.join('x' if np.isnan(code) else str(int(code)) for code in record['codes'])}")
+        print(f"# D1 at {interval} taps: {' '.join(str(int(value)) for value in record['d1'])}")
+        print(f"# D2 at {interval} taps: {' '.join(str(int(value)) for value in record['d2'])}")
+
+    print(f"v1_overrange_units = {(max(peaks) * unit - vt) / unit:.3f}")
+    if window == WINDOW and len(means) >= 3:
+        print(f"code_error_lsb = {measure.fixed_slope_error(list(records), means):.4f}")
+        print(f"inl_lsb = {measure.best_fit_error(list(records), means):.4f}")
 
 
 def main():
@@ -89,59 +193,34 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/transfer"))
-    parser.add_argument("--window-start", type=int, default=SETTLE + LATENCY)
+    parser.add_argument("--window-start", type=int, default=LATENCY + 1, help="first window start of the D2 search")
     parser.add_argument("--intervals", type=float, nargs="+", default=INTERVALS, help="in tap delays")
     parser.add_argument("--window", type=int, default=WINDOW, help="codes averaged at each interval")
+    parser.add_argument("--searches", type=int, default=SEARCHES, help="window starts tried")
     parser.add_argument("--clk4-skew", type=float, default=0.0, help="CLK4 against REF, in seconds")
     args = parser.parse_args()
-    corner, vdd, temp = deck.point()
-    corner = args.corner or corner
-    vdd = args.vdd if args.vdd is not None else vdd
-    temp = args.temp if args.temp is not None else temp
-    deck.check_point(corner, vdd, temp)
+    corner, vdd, temp = deck.point(args.corner, args.vdd, args.temp)
     measure.check_window(args.window_start, interval_set=0, latency=LATENCY)
     out = pathlib.Path(args.out)
 
     # TAP DELAY
     folder = out / "tap_delay"
-    process = deck.start(tap_delay_deck(corner, vdd, temp), folder)
-    log = deck.finish(process, folder)
+    log = deck.finish(deck.start(tap_delay_deck(corner, vdd, temp), folder), folder)
     tap_delay = (read_measure(log, "t12") - read_measure(log, "t4")) / 8
     if not 20e-12 < tap_delay < 500e-12:
         raise measure.MeasureError(f"tap delay {tap_delay:.3e} s is not plausible")
+    fbi_after_t1 = read_measure(log, "fbi") - read_measure(log, "t1")
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # FIVE INTERVALS
-    # A converter run holds 1.6 GB, mostly the kit's models, and signoff runs other benches beside
-    # this one, so at most a third of the cores run intervals at once.
-    codes_needed = args.window_start + args.window
-    cycles = codes_needed + 0.9
-    side_by_side = max(1, min(len(args.intervals), len(os.sched_getaffinity(0)) // 3))
+    cycles = args.window_start + args.searches - 1 + args.window
+    texts = {interval: interval_deck(corner, vdd, temp, interval * tap_delay, cycles + 0.9, args.clk4_skew)
+             for interval in args.intervals}
     folders = {interval: out / f"interval_{interval:g}" for interval in args.intervals}
-    waiting = list(args.intervals)
-    running = {}
-    while waiting or running:
-        while waiting and len(running) < side_by_side:
-            interval = waiting.pop(0)
-            text = interval_deck(corner, vdd, temp, interval * tap_delay, cycles, args.clk4_skew)
-            running[interval] = deck.start(text, folders[interval])
-        done = next(iter(running))
-        deck.finish(running.pop(done), folders[done])
-    means = []
-    for interval in args.intervals:
-        folder = folders[interval]
-        codes, (v1_low, v1_high) = read_record(folder, vdd, codes_needed)
-        mean = measure.window_mean(codes, args.window_start, args.window)
-        means.append(mean)
-        name = str(interval).replace(".", "p")
-        print(f"mean_code_{name} = {mean:.4f}")
-        print(f"v1_low_mv_{name} = {v1_low * 1e3:.1f}")
-        print(f"v1_high_mv_{name} = {v1_high * 1e3:.1f}")
-        print(f"# codes at {interval} taps: {' '.join('x' if np.isnan(code) else str(int(code)) for code in codes)}")
+    run_intervals(texts, folders)
+    records = {interval: read_record(folders[interval], vdd, cycles) for interval in args.intervals}
 
-    if len(means) == len(INTERVALS) and args.window == WINDOW:
-        print(f"code_error_lsb = {measure.fixed_slope_error(args.intervals, means):.4f}")
-        print(f"inl_lsb = {measure.best_fit_error(args.intervals, means):.4f}")
+    report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Rows 16 to 25 come from the review of the plan's second version, which added range to stage 1. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - D2 is weighed by 4 and coarse plus D1 are aligned two captures behind D2.
      - scripts/mash_alignment.py (difference equations, Td = 180 ps, in-band stimulus): 0.076 ps over 400 kHz with the weight 2, 0.032 ps with 4.
+   * - 16
+     - A one-bit stage 1 accepts only 0 to 1 unit of effective residual; converged at tt the first circuit's residual at 8.48 taps was about 1.12 units and stage 1 wound up.
+     - serious
+     - Comparators L, M and H, D1 from -1 to 2, the P2 pair's B leg from tap 8 + D1.
+     - benches/transfer.py at tt, reltol 1e-3, runs of 2026-12-20 (schematic): code error 0.025 LSB and best-fit error 0.025 LSB over the five intervals, V1 within 1.0 unit beyond VT everywhere (project row stage1_range). The FB sweep across tap 8 (make tap-sweep) was not run.
+   * - 17
+     - With c negative, L is in ordinary use and stage 2's mean input reaches 0.9 unit at ff.
+     - serious
+     - c made positive by the P0 leg of path B.
+     - The transfer bench prints c at each interval: 0.63 to 0.67 unit at tt (runs of 2026-12-20), L never fired. ss and ff are in the README's results. The existing two inverters of the FBI leg set c; no extra delay was added. The 16-sample mismatch run at ff was not made.
+   * - 18
+     - The 24-code mean telescopes to x plus 4(D2[a] - D2[b+1])/24, up to 0.17 LSB.
+     - serious
+     - Window rule on D2, searched over ten starts of a 38-cycle record.
+     - lasmir.measure.d2_window_start and d2_end_correction with unit tests; the transfer bench prints the chosen start and the end term. At 14.5 taps at tt no start matched (D2 alternates with one slip), so the first start is taken with the end term added back, which gives the value of a matched window.
+   * - 19
+     - Power with comparators L and H and the output path exceeds 1.5 mW.
+     - serious
+     - Pump 2, Cs and Cf at half scale; bias trimmed; table rebuilt from the per-block currents.
+     - benches/block_current.py power at tt (2026-12-20): 1.392 mW with L and H, by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
+   * - 20
+     - At 45 s a converged cycle the CI work is about 630 core-minutes.
+     - serious
+     - 30 s a converged cycle, shorter wake record, gain bench on a line segment and stage 1, faults on short benches.
+     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. The wake record is 51 cycles. The gain bench costs 9 minutes a sample and is out of CI.
+   * - 21
+     - A gain ratio from single events can be off by 9%.
+     - serious
+     - D1 forced by the bench, increments averaged, the bench checked against the reference.
+     - benches/gain.sp rebuilt with D1 driven by the bench and FB placed from taps 8 and 9 of the same sample. reltol 1e-3 read +7.4% against +2.6% at the reference at tt, so the bench runs at the reference settings. With UP 1% above DN it read +3.6% against +2.6% (earlier deck). One mismatch sample at tt read -1.25%. The 16-sample runs were not made.
+   * - 22
+     - The per-corner table used planned tap delays and wrong units.
+     - minor
+     - Table redone.
+     - None needed. The measured unit is 17.1 mV at tt, not the table's 26.3 mV (doc/design_notes.md).
+   * - 23
+     - The in-band table understated leak and left out level 2.
+     - minor
+     - Separate lines, total 0.16 ps.
+     - model_fft is not built yet.
+   * - 24
+     - A bubble decoded differently by the edge select and the output path removes a unit that Y never adds back.
+     - minor
+     - D1 decoded once; the same bits feed both.
+     - The decoder in spice/stage1.sp drives four one-hot selects into both the edge select and rtl/lasmir_out.sv. The logic bench with each bubble pattern is not built yet.
+   * - 25
+     - A flop still unresolved when tap k+8 passes leaves B alone, and DN stays on for about 40 units.
+     - minor
+     - Bound the pulse to about two units.
+     - Not built, and the edge-select run on a tap boundary was not made; on the pending list.

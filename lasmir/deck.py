@@ -75,11 +75,13 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
-def point():
-    """Corner, supply and temperature: from signoff's environment, else typical."""
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
-    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+def point(corner=None, vdd=None, temp=None):
+    """Corner, supply and temperature: those given, else signoff's environment, else typical;
+    refused outside the specification."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", 1.8))
+    temp = temp if temp is not None else float(os.environ.get("SIGNOFF_TEMP", 27))
+    check_point(corner, vdd, temp)
     return corner, vdd, temp
 
 

@@ -102,21 +102,39 @@ def best_fit_error(intervals, means):
     return float(np.max(np.abs(means - (slope * intervals + offset))))
 
 
-def wake_time(code_times, codes, valid_rise, enable_rise, tolerance=0.3, length=24):
-    """Time from ENABLE to the later of VALID's rise and the first code whose 24-code mean lies
-    within the tolerance of the next 24-code mean."""
-    code_times = _vector(code_times, "code_times", 2 * length)
-    codes = _vector(codes, "codes", 2 * length)
-    if code_times.size != codes.size:
-        raise MeasureError("code_times and codes differ in length")
-    if not np.isfinite(valid_rise) or valid_rise < enable_rise:
-        raise MeasureError("VALID did not rise after ENABLE")
-    for first in range(codes.size - 2 * length + 1):
-        if code_times[first] < enable_rise:
-            continue
-        if abs(codes[first:first + length].mean() - codes[first + length:first + 2 * length].mean()) <= tolerance:
-            return float(max(valid_rise, code_times[first]) - enable_rise)
-    raise MeasureError("the code mean never settled within the record")
+class WakeNotShown(MeasureError):
+    """The record holds no wake that it can show: VALID never rose, or a loop was still moving
+    within the record's last cycles."""
+
+
+def settled_from(samples, tail=8, floor=0.02):
+    """First index from which every sample stays inside the steady-state band: the range of the
+    last tail samples, widened on each side by that range's width and by at least floor."""
+    samples = _vector(samples, "samples", tail + 1)
+    low, high = samples[-tail:].min(), samples[-tail:].max()
+    margin = max(high - low, floor)
+    outside = np.nonzero((samples < low - margin) | (samples > high + margin))[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def wake_time(sample_times, v1, v2, valid_rise, enable_rise, tail=8):
+    """Time from ENABLE to the later of VALID's first rise after it and the first sample from
+    which V1 and V2 both stay in their steady-state bands to the end of the record. The record
+    must show them in their bands for tail samples before the tail that sets the bands."""
+    sample_times = _vector(sample_times, "sample_times", tail + 1)
+    v1 = _vector(v1, "v1", tail + 1)
+    v2 = _vector(v2, "v2", tail + 1)
+    if not sample_times.size == v1.size == v2.size:
+        raise MeasureError("sample_times, v1 and v2 differ in length")
+    valid_rise = np.atleast_1d(np.asarray(valid_rise, dtype=float))
+    valid_rise = valid_rise[valid_rise > enable_rise]
+    if valid_rise.size == 0:
+        raise WakeNotShown("VALID did not rise after ENABLE")
+    # A loop that settles only inside the tail, or one that drifts, is not shown to stay settled.
+    first = max(settled_from(v1, tail), settled_from(v2, tail))
+    if first > sample_times.size - 2 * tail:
+        raise WakeNotShown(f"V1 or V2 was outside its band less than {2 * tail} cycles before the end")
+    return float(max(valid_rise[0], sample_times[first]) - enable_rise)
 
 
 def average(time, wave, start, stop):
@@ -144,3 +162,60 @@ def gain_error_pct(residual_times, residual_steps, unit_step, tap_delay):
         raise MeasureError("the unit step and the tap delay must be positive")
     slope = np.polyfit(residual_times, residual_steps, 1)[0]
     return float(100 * (slope * tap_delay / unit_step - 1))
+
+
+def d2_window_start(d2, first, length=24, searches=10, lag=3):
+    """First window start, from first on, at which stage 2's decision before the window's first
+    code equals the one after its last, so the D2 terms of the 24-code sum cancel. d2[j] is the
+    decision of cycle j, and the code of cycle n carries the D2 difference of cycles n - lag + 1
+    and n - lag."""
+    d2 = _vector(d2, "d2")
+    if np.any((d2 != 0) & (d2 != 1)):
+        raise MeasureError("d2: decisions must be 0 or 1")
+    if first < lag:
+        raise MeasureError(f"a window start of {first} reaches before the first decision")
+    for start in range(first, first + searches):
+        if start + length - lag >= d2.size:
+            break
+        if d2[start - lag] == d2[start + length - lag]:
+            return start
+    raise MeasureError(f"no start from {first} in {searches} tries has equal D2 at both ends of its window")
+
+
+def d2_end_correction(d2, start, length=24, lag=3, weight=4):
+    """What stage 2's ends add back to a window's mean: its codes sum to the coarse codes plus D1
+    less weight times the change of D2 across the window, so a window whose ends differ reads
+    weight / length off. Zero for a window that the D2 rule chose."""
+    d2 = _vector(d2, "d2")
+    if start < lag or start + length - lag >= d2.size:
+        raise MeasureError(f"the D2 decisions do not reach both ends of the window at {start}")
+    return float(weight * (d2[start + length - lag] - d2[start - lag]) / length)
+
+
+def stage1_steps(v1_after, v1_next, d1):
+    """Unit and constant charge of stage 1 from its per-cycle V1 steps. v1_after follows the
+    residual event (P0), v1_next is V1 before the next one, and d1 the units removed in between. The removal step is fitted as -(constant + d1 * unit); returns (unit, constant),
+    in the volts of the inputs."""
+    v1_after = _vector(v1_after, "v1_after", 2)
+    v1_next = _vector(v1_next, "v1_next", 2)
+    d1 = _vector(d1, "d1", 2)
+    if not v1_after.size == v1_next.size == d1.size:
+        raise MeasureError("the V1 samples and D1 differ in length")
+    if np.unique(d1).size < 2:
+        raise MeasureError("the unit needs events with two values of D1 or more")
+    slope, intercept = np.polyfit(d1, v1_next - v1_after, 1)
+    if not slope < 0:
+        raise MeasureError(f"the removal step does not fall with D1 (slope {slope:.3g} V)")
+    return float(-slope), float(-intercept)
+
+
+def residual_offset(d1, residual, v1_start, v1_end, unit):
+    """Effective residual offset c in units: the mean of D1 that balances stage 1 over the
+    cycles, less the tap residual, with V1's net change over the same cycles counted as charge
+    not yet removed."""
+    d1 = _vector(d1, "d1", 2)
+    if not unit > 0:
+        raise MeasureError("the unit must be positive")
+    if not -1 <= residual <= 2:
+        raise MeasureError(f"a tap residual of {residual:.3f} lies outside -1 to 2 taps")
+    return float(d1.mean() + (v1_end - v1_start) / (d1.size * unit) - residual)

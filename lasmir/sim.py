@@ -1,10 +1,11 @@
 """Whole converter on transistors at one point: static transfer, then wake-up."""
 import argparse
+import os
 import pathlib
 import subprocess
 import sys
 
-from lasmir import deck, measure
+from lasmir import deck
 
 ROOT = deck.ROOT
 
@@ -31,19 +32,14 @@ def main():
         sys.exit(f"make sim: transfer failed: {transfer.stderr.strip() or transfer.stdout.strip()}")
 
     # WAKE-UP
-    sys.path.insert(0, str(ROOT / "benches"))
-    import wakeup_post
-    folder = out / "wakeup"
-    try:
-        text = deck.plain_deck(ROOT / "benches/wakeup.sp", args.corner, args.vdd, args.temp)
-        deck.finish(deck.start(text, folder), folder)
-        wake, _ = wakeup_post.wake_ns(folder / "wakeup.txt", args.vdd)
-    except (deck.DeckError, measure.MeasureError, OSError) as error:
-        sys.exit(f"make sim: wake-up failed: {error}")
+    environment = dict(os.environ, SIGNOFF_CORNER=args.corner, SIGNOFF_VDD=str(args.vdd), SIGNOFF_TEMP=str(args.temp))
+    wakeup = subprocess.run([sys.executable, str(ROOT / "benches/wakeup.py"), "--out", str(out / "wakeup")],
+                            capture_output=True, text=True, env=environment)
+    if wakeup.returncode != 0:
+        sys.exit(f"make sim: wake-up failed: {wakeup.stderr.strip() or wakeup.stdout.strip()}")
 
     lines = [f"# make sim at {args.corner}, {args.vdd:g} V, {args.temp:g} C (schematic)",
-             *[line for line in transfer.stdout.split("\n") if line and not line.startswith("#")],
-             f"wake_ns = {wake:.1f}"]
+             *[line for line in (transfer.stdout + wakeup.stdout).split("\n") if line and not line.startswith("#")]]
     summary.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -10,7 +10,7 @@ module lasmir_out #(
   input  logic        enable,
   input  logic        hold,
   input  logic [15:0] therm,
-  input  logic        d1,
+  input  logic [3:0]  d1_select,  // one-hot B leg of the P2 pair: tap 7, 8, 9 or 10, so D1 = -1 to 2
   input  logic        d2,
   output logic [5:0]  dout,
   output logic        valid
@@ -27,20 +27,34 @@ module lasmir_out #(
 
   // CAPTURE
   logic [15:0] therm_q;
-  logic        d1_q, d2_q, d2_last;
+  logic [3:0]  d1_select_q;
+  logic        d2_q, d2_last;
 
   always_ff @(posedge clk or negedge enable) begin
     if (!enable) begin
-      therm_q <= '0;
-      d1_q    <= 1'b0;
-      d2_q    <= 1'b0;
-      d2_last <= 1'b0;
+      therm_q     <= '0;
+      d1_select_q <= 4'b0010;
+      d2_q        <= 1'b0;
+      d2_last     <= 1'b0;
     end else begin
-      therm_q <= therm;
-      d1_q    <= d1;
-      d2_q    <= d2;
-      d2_last <= d2_q;
+      therm_q     <= therm;
+      d1_select_q <= d1_select;
+      d2_q        <= d2;
+      d2_last     <= d2_q;
     end
+  end
+
+  // STAGE 1 DECISION
+  // The same one-hot bits that chose the P2 pair's B leg, so D1 here is the charge that was removed.
+  logic signed [5:0] d1_value;
+
+  always_comb begin
+    case (d1_select_q)
+      4'b0001: d1_value = -6'sd1;
+      4'b0100: d1_value = 6'sd1;
+      4'b1000: d1_value = 6'sd2;
+      default: d1_value = 6'sd0;
+    endcase
   end
 
   // ALIGNMENT
@@ -48,7 +62,7 @@ module lasmir_out #(
   logic [5:0] first_stage [LAG];
   logic [5:0] first_now;
 
-  assign first_now = {1'b0, ones(therm_q)} + 6'(d1_q);
+  assign first_now = 6'({1'b0, ones(therm_q)}) + d1_value;
 
   always_ff @(posedge clk or negedge enable) begin
     if (!enable) begin
@@ -62,7 +76,7 @@ module lasmir_out #(
   // RECOMBINATION
   logic signed [7:0] code;
 
-  assign code = $signed({2'b00, first_stage[LAG-1]})
+  assign code = 8'($signed(first_stage[LAG-1]))
               - 8'(STAGE2_WEIGHT) * ($signed({7'b0, d2_q}) - $signed({7'b0, d2_last}));
 
   // OUTPUT AND VALID

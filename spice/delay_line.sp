@@ -120,7 +120,7 @@ XLG3 T3 VDD VSS delay_line_gate_load
 XLG4 T4 VDD VSS delay_line_gate_load
 XLG5 T5 VDD VSS delay_line_gate_load
 XLG6 T6 VDD VSS delay_line_gate_load
-XLG7 T7 VDD VSS delay_line_gate_load
+* T7's gate load is the edge select's tap 7 leg.
 XRG1 R1 VDD VSS delay_line_gate_load
 XRG2 R2 VDD VSS delay_line_gate_load
 XRG3 R3 VDD VSS delay_line_gate_load

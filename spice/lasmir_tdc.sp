@@ -25,13 +25,13 @@ xflop15 FBI T15 TB15 FRST Q15 QB15 VDD VSS sa_flop
 xflop16 FBI T16 TB16 FRST Q16 QB16 VDD VSS sa_flop
 
 * EDGE SELECT
-xselect T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB16 FBI SELP2 D1 RO RIN A B VDD VSS edge_select
+xselect T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB16 FBI SELP2 SEL7 SEL8 SEL9 SEL10 RO RIN A B VDD VSS edge_select
 
 * BIAS
-xbias IBIAS EN ENB VREF IB1 IB2 IB3 IB4 IB5 VDD VSS bias
+xbias IBIAS EN ENB VREF VREFL VREFH IB1 IB2 IB3 IB4 IB5 VDD VSS bias
 
 * MODULATOR
-xstage1 A B RST1 SELP2 CMP1 HOLD VREF IB1 IB2 V1 V1F D1 D1B VDD VSS stage1
+xstage1 A B RST1 SELP2 CMP1 HOLD VREF VREFL VREFH IB1 IB2 V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS stage1
 xstage2 V1F P8 P9 RST2 SAMP XFER CMP2 HOLD VREF IB3 IB4 IB5 V2 D2 D2B VDD VSS stage2
 
 * OUTPUT PATH
@@ -43,8 +43,8 @@ xstage2 V1F P8 P9 RST2 SAMP XFER CMP2 HOLD VREF IB3 IB4 IB5 V2 D2 D2B VDD VSS st
 .model lasmir_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model lasmir_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model lasmir_out d_cosim simulation="ivlng" sim_args=["../../../../../../build/rtl/lasmir_out.vvp"]
-aoutin [OCLK EN HOLD D2 D1 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1] [oclkd end holdd d2d d1d q16d q15d q14d q13d q12d q11d q10d q9d q8d q7d q6d q5d q4d q3d q2d q1d] lasmir_adc
-aout [oclkd end holdd d2d d1d q16d q15d q14d q13d q12d q11d q10d q9d q8d q7d q6d q5d q4d q3d q2d q1d] [validd dout5d dout4d dout3d dout2d dout1d dout0d] lasmir_out
+aoutin [OCLK EN HOLD D2 SEL10 SEL9 SEL8 SEL7 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1] [oclkd end holdd d2d sel10d sel9d sel8d sel7d q16d q15d q14d q13d q12d q11d q10d q9d q8d q7d q6d q5d q4d q3d q2d q1d] lasmir_adc
+aout [oclkd end holdd d2d sel10d sel9d sel8d sel7d q16d q15d q14d q13d q12d q11d q10d q9d q8d q7d q6d q5d q4d q3d q2d q1d] [validd dout5d dout4d dout3d dout2d dout1d dout0d] lasmir_out
 aoutdrv [validd dout5d dout4d dout3d dout2d dout1d dout0d] [VALID DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0] lasmir_dac
 
 .ends

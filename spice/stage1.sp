@@ -1,6 +1,14 @@
 * Lasmir stage 1
 
-.subckt stage1 A B RST1 SWAP CMP1 HOLD VREF IBP IBF V1 V1F D1 D1B VDD VSS
+.subckt stage1_nor2 A B Y VDD VSS
+XM1 YP A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM2 Y B YP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM3 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CwYP YP VSS 1f
+.ends stage1_nor2
+
+.subckt stage1 A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS
 
 * PHASE DETECTOR AND PUMP
 * The pump dumps into V1F, the follower's copy of V1, so its cascode nodes keep
@@ -14,8 +22,19 @@ XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=2 m=2
 * FOLLOWER
 XFOL V1 V1F IBF VDD VSS ota_follower
 
-* COMPARATOR
-XCMP CMP1 V1 VREF D1 D1B VDD VSS comparator
+* COMPARATORS
+* L at VREF - VT, M at VREF, H at VREF + VT
+XCMPL CMP1 V1 VREFL L LB VDD VSS comparator
+XCMPM CMP1 V1 VREF M MB VDD VSS comparator
+XCMPH CMP1 V1 VREFH H HB VDD VSS comparator
+
+* D1 DECODE
+* One-hot select of the P2 B leg, tap 8 + D1 with D1 from -1 to 2. M decides first, so a
+* bubble reads as the outer comparator on M's side: H counts only with M high, L only with M low.
+XSEL10 MB HB SEL10 VDD VSS stage1_nor2
+XSEL9 MB H SEL9 VDD VSS stage1_nor2
+XSEL8 M LB SEL8 VDD VSS stage1_nor2
+XSEL7 M L SEL7 VDD VSS stage1_nor2
 
 * HOLD SWITCH
 * Long and narrow: when open, both devices see a reverse gate bias and add
@@ -33,4 +52,14 @@ CwUP UP VSS 1f
 CwUPB UPB VSS 1f
 CwDN DN VSS 1f
 CwDNB DNB VSS 1f
+CwL L VSS 2f
+CwLB LB VSS 2f
+CwM M VSS 2f
+CwMB MB VSS 2f
+CwH H VSS 2f
+CwHB HB VSS 2f
+CwSEL7 SEL7 VSS 10f
+CwSEL8 SEL8 VSS 10f
+CwSEL9 SEL9 VSS 10f
+CwSEL10 SEL10 VSS 10f
 .ends

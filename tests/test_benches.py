@@ -9,8 +9,7 @@ from lasmir import deck, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import gain_post  # noqa: E402
-import wakeup_post  # noqa: E402
+import wakeup  # noqa: E402
 
 
 # OPERATING POINT
@@ -49,75 +48,33 @@ def test_inline_reads_includes_and_root(tmp_path):
 
 
 # WAKE-UP RECORD
-def _write_wake_record(path, settle_code, valid_time, vdd=1.8):
-    time = np.arange(0, 2e-6, 0.2e-9)
-    enable = np.where(time > 10e-9, vdd, 0.0)
-    valid = np.where(time > valid_time, vdd, 0.0)
-    cycle = np.floor((time - wakeup_post.TSTART - 13e-9) / wakeup_post.TREF)
-    code = np.where(cycle >= settle_code, 8, 0).astype(int)
-    columns = [time, enable, time, valid]
-    for bit in range(5, -1, -1):
-        columns += [time, vdd * ((code >> bit) & 1)]
+def _write_wake_record(path, settle, valid_time, vdd=1.8):
+    time = np.arange(0, 1.3e-6, 0.1e-9)
+    cycle = np.floor((time - wakeup.TSTART + 0.5e-9) / wakeup.TREF)
+    v1 = np.where(cycle < settle, 0.5, 0.9)
+    columns = [time, np.where(time > wakeup.TENABLE, vdd, 0.0), time, np.where(time > valid_time, vdd, 0.0),
+               time, v1, time, np.full(time.size, 0.9), time, np.full(time.size, 0.9)]
     np.savetxt(path, np.column_stack(columns))
 
 
 def test_wakeup_record_gives_the_later_event(tmp_path):
     path = tmp_path / "wakeup.txt"
-    _write_wake_record(path, settle_code=20, valid_time=300e-9)
-    figure, codes = wakeup_post.wake_ns(path, 1.8)
-    assert codes[25] == 8 and codes[5] == 0
-    assert figure == pytest.approx(wakeup_post.TSTART * 1e9 + 20 * 24.39 + 20 - 10.1, abs=0.02)
-    _write_wake_record(path, settle_code=5, valid_time=600e-9)
-    figure, _ = wakeup_post.wake_ns(path, 1.8)
-    assert figure == pytest.approx(590, abs=0.5)
+    _write_wake_record(path, settle=20, valid_time=300e-9)
+    figure, v1, _ = wakeup.wake_ns(path, 1.8)
+    assert v1[0] == pytest.approx(-0.4) and v1[-1] == pytest.approx(0.0)
+    assert figure == pytest.approx((wakeup.TSTART + 20 * wakeup.TREF - 0.5e-9 - wakeup.TENABLE - 50e-12) * 1e9, abs=0.1)
+    _write_wake_record(path, settle=5, valid_time=600e-9)
+    figure, _, _ = wakeup.wake_ns(path, 1.8)
+    assert figure == pytest.approx(590, abs=0.2)
 
 
 def test_wakeup_record_garbled_fails(tmp_path):
     path = tmp_path / "wakeup.txt"
     path.write_text("0 1 2\n3 4 5\n")
     with pytest.raises(measure.MeasureError):
-        wakeup_post.wake_ns(path, 1.8)
+        wakeup.wake_ns(path, 1.8)
 
 
-# GAIN MEASURES
-def _gain_values(residual_gain=1.0, unit_gain=1.0, tap=100e-12, offset=0.0, code_ok=True):
-    values = {"tap8": 1e-9, "tap9": 1e-9 + tap, "fb_delay_a": (8.25 - offset) * 100e-12,
-              "fb_delay_b": (8.75 - offset) * 100e-12}
-    level = 0.0
-    for cycle in range(1, 6):
-        delay = ((8.25, 8.75)[cycle % 2] - offset) * 100e-12
-        residual = delay - (8 - offset) * 100e-12
-        step = residual_gain * 0.024 * residual / tap
-        decision = cycle % 2
-        values.update({f"v1_before_p0_{cycle}": level, f"v1_after_p0_{cycle}": level + step,
-                       f"v1_before_p2_{cycle}": level + step,
-                       f"v1_after_p2_{cycle}": level + step + 0.002 - decision * unit_gain * 0.024,
-                       f"d1_{cycle}": 1.8 * decision, f"q8_{cycle}": 1.8 if code_ok else 0.0, f"qb9_{cycle}": 1.8})
-    return values
-
-
-def test_gain_figures_known_answers():
-    error, unit, tap = gain_post.gain_figures(_gain_values(), 1.8)
-    assert error == pytest.approx(0.0, abs=1e-9) and unit == pytest.approx(0.024) and tap == pytest.approx(100e-12)
-    error, _, _ = gain_post.gain_figures(_gain_values(residual_gain=1.01), 1.8)
-    assert error == pytest.approx(1.0)
-    error, _, _ = gain_post.gain_figures(_gain_values(unit_gain=1.02), 1.8)
-    assert error == pytest.approx(100 * (1 / 1.02 - 1))
-
-
-def test_gain_figures_refuse_wrong_code_and_missing_measures():
-    with pytest.raises(measure.MeasureError):
-        gain_post.gain_figures(_gain_values(code_ok=False), 1.8)
-    values = _gain_values()
-    del values["v1_after_p2_3"]
-    with pytest.raises(measure.MeasureError):
-        gain_post.gain_figures(values, 1.8)
-    values = _gain_values()
-    del values["tap9"]
-    with pytest.raises(measure.MeasureError):
-        gain_post.gain_figures(values, 1.8)
-
-
-def test_gain_log_reader():
-    text = "v1_before_p0_1       =  9.000000e-01\nd1_1 = 1.79e+00 at= 1e-9\nnoise line\n"
-    assert gain_post.read_measures(text) == {"v1_before_p0_1": 0.9, "d1_1": 1.79}
+def test_wakeup_record_spans_the_limit():
+    end = wakeup.transfer.TSTART + wakeup.record_cycles() * wakeup.TREF
+    assert end >= wakeup.TENABLE + 1e-6 + wakeup.TAIL * wakeup.TREF

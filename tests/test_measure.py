@@ -93,30 +93,59 @@ def test_transfer_figures_fail_on_garbled_input():
 
 
 # WAKE-UP
-def _wake_record(settle_code, valid_code, count=80, period=24.39):
+def _wake_record(settle_v1, settle_v2, count=50, period=24.39):
+    """V1 sits at -0.3 V until cycle settle_v1, V2 at +0.2 V until settle_v2; both then dither by 10 mV."""
     times = np.arange(count) * period
-    codes = np.where(np.arange(count) < settle_code, 0.0, 8.0)
-    return times, codes, times[valid_code]
+    dither = 0.01 * (np.arange(count) % 2)
+    v1 = np.where(np.arange(count) < settle_v1, -0.3, 0.0) + dither
+    v2 = np.where(np.arange(count) < settle_v2, 0.2, 0.0) + dither
+    return times, v1, v2
 
 
 def test_wake_time_takes_the_later_event_in_either_order():
-    times, codes, valid = _wake_record(settle_code=10, valid_code=20)
-    assert measure.wake_time(times, codes, valid, enable_rise=0.0) == pytest.approx(20 * 24.39)
-    times, codes, valid = _wake_record(settle_code=20, valid_code=10)
-    assert measure.wake_time(times, codes, valid, enable_rise=0.0) == pytest.approx(20 * 24.39)
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=20)
+    assert measure.wake_time(times, v1, v2, [times[15]], enable_rise=0.0) == pytest.approx(20 * 24.39)
+    times, v1, v2 = _wake_record(settle_v1=20, settle_v2=10)
+    assert measure.wake_time(times, v1, v2, [times[15]], enable_rise=0.0) == pytest.approx(20 * 24.39)
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=12)
+    assert measure.wake_time(times, v1, v2, [times[30]], enable_rise=0.0) == pytest.approx(30 * 24.39)
 
 
-def test_wake_time_counts_from_enable():
-    times, codes, valid = _wake_record(settle_code=10, valid_code=20)
-    assert measure.wake_time(times, codes, valid, enable_rise=100.0) == pytest.approx(20 * 24.39 - 100.0)
+def test_wake_time_counts_from_enable_and_ignores_valid_before_it():
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=20)
+    assert measure.wake_time(times, v1, v2, [50.0, times[25]], enable_rise=100.0) == pytest.approx(25 * 24.39 - 100.0)
 
 
-def test_wake_time_fails_without_valid_or_settling():
-    times, codes, _ = _wake_record(settle_code=10, valid_code=20)
+def test_settled_from_band_and_floor():
+    samples = np.r_[np.full(10, 0.5), np.zeros(20)]
+    assert measure.settled_from(samples) == 10
+    # a wander of 15 mV stays inside the 20 mV floor
+    assert measure.settled_from(np.r_[0.015, np.zeros(20)]) == 0
+    assert measure.settled_from(np.r_[0.025, np.zeros(20)]) == 1
+
+
+def test_wake_time_not_shown_without_valid_or_settling():
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=20)
+    with pytest.raises(measure.WakeNotShown):
+        measure.wake_time(times, v1, v2, [], enable_rise=0.0)
+    with pytest.raises(measure.WakeNotShown):
+        measure.wake_time(times, v1, v2, [times[5]], enable_rise=times[6])
+    ramp = 0.01 * np.arange(50)
+    with pytest.raises(measure.WakeNotShown):
+        measure.wake_time(times, ramp, v2, [times[20]], 0.0)
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=35)
+    with pytest.raises(measure.WakeNotShown):
+        measure.wake_time(times, v1, v2, [times[20]], 0.0)
+
+
+def test_wake_time_refuses_garbled_records():
+    times, v1, v2 = _wake_record(settle_v1=10, settle_v2=20)
     with pytest.raises(MeasureError):
-        measure.wake_time(times, codes, np.nan, enable_rise=0.0)
+        measure.wake_time(times[:-1], v1, v2, [times[20]], 0.0)
     with pytest.raises(MeasureError):
-        measure.wake_time(times, 0.1 * np.arange(80), times[20], 0.0)
+        measure.wake_time(times, np.r_[v1[:-1], np.nan], v2, [times[20]], 0.0)
+    with pytest.raises(MeasureError):
+        measure.wake_time(times[:5], v1[:5], v2[:5], [times[2]], 0.0)
 
 
 # AVERAGES AND GAIN
@@ -144,3 +173,85 @@ def test_gain_error_sign_and_scale():
         measure.gain_error_pct([50e-12, 50e-12], [0.01, 0.012], 0.024, 100e-12)
     with pytest.raises(MeasureError):
         measure.gain_error_pct(times, steps, 0.0, 100e-12)
+
+
+# WINDOW RULE
+def test_d2_window_start_finds_equal_ends():
+    d2 = np.zeros(40, dtype=int)
+    d2[1] = 1                     # start 4 has d2[1] = 1 against d2[25] = 0
+    d2[26] = 1                    # start 5 has d2[2] = 0 against d2[26] = 1
+    assert measure.d2_window_start(d2, first=4) == 6
+    d2[3] = 1
+    d2[27] = 1                    # now start 6 matches too, and start 4 and 5 still do not
+    assert measure.d2_window_start(d2, first=4) == 6
+
+
+def test_d2_window_start_lag_and_length():
+    d2 = np.array([0, 1] * 20)
+    # equal ends need an even length whatever the start
+    assert measure.d2_window_start(d2, first=4, length=24) == 4
+    with pytest.raises(MeasureError):
+        measure.d2_window_start(d2, first=4, length=23)
+
+
+def test_d2_window_start_refuses_short_garbled_or_early():
+    with pytest.raises(MeasureError):
+        measure.d2_window_start(np.zeros(20), first=4)
+    with pytest.raises(MeasureError):
+        measure.d2_window_start(np.r_[np.zeros(39), 2], first=4)
+    with pytest.raises(MeasureError):
+        measure.d2_window_start(np.zeros(40), first=2)
+    with pytest.raises(MeasureError):
+        measure.d2_window_start(np.r_[np.zeros(30), np.nan, np.zeros(9)], first=4)
+
+
+# STAGE 1 STEPS
+def test_stage1_steps_known_unit_and_constant():
+    d1 = np.array([0, 1, 2, 1, -1, 1, 0, 2])
+    after = np.linspace(0.01, 0.05, d1.size)
+    unit, constant = 0.026, 0.004
+    unit_fit, constant_fit = measure.stage1_steps(after, after - (constant + d1 * unit), d1)
+    assert unit_fit == pytest.approx(unit) and constant_fit == pytest.approx(constant)
+
+
+def test_stage1_steps_refuses_one_value_wrong_sign_and_garbled():
+    with pytest.raises(MeasureError):
+        measure.stage1_steps(np.zeros(4), np.full(4, -0.03), np.ones(4))
+    d1 = np.array([0, 1, 0, 1])
+    with pytest.raises(MeasureError):
+        measure.stage1_steps(np.zeros(4), 0.026 * d1, d1)
+    with pytest.raises(MeasureError):
+        measure.stage1_steps(np.zeros(4), np.zeros(3), d1)
+    with pytest.raises(MeasureError):
+        measure.stage1_steps(np.zeros(4), np.r_[np.zeros(3), np.nan], d1)
+
+
+def test_residual_offset_known_answer_and_drift():
+    d1 = np.array([1, 1, 0, 1, 1, 0, 1, 1, 0, 1])      # mean 0.7
+    assert measure.residual_offset(d1, 0.4, 0.0, 0.0, 0.026) == pytest.approx(0.3)
+    # V1 climbing by two units over the record is charge not yet removed: x is larger by 0.2
+    assert measure.residual_offset(d1, 0.4, 0.0, 0.052, 0.026) == pytest.approx(0.5)
+    assert measure.residual_offset(d1, 0.4, 0.052, 0.0, 0.026) == pytest.approx(0.1)
+
+
+def test_residual_offset_refuses_bad_unit_and_residual():
+    with pytest.raises(MeasureError):
+        measure.residual_offset([1, 0], 0.4, 0, 0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.residual_offset([1, 0], 2.5, 0, 0, 0.026)
+    with pytest.raises(MeasureError):
+        measure.residual_offset([1], 0.4, 0, 0, 0.026)
+
+
+def test_d2_end_correction_adds_back_stage2_ends():
+    d2 = np.zeros(40, dtype=int)
+    d2[25] = 1                    # the window at 4 ends on a D2 one higher than it starts
+    assert measure.d2_end_correction(d2, 4) == pytest.approx(4 / 24)
+    d2[1] = 1
+    assert measure.d2_end_correction(d2, 4) == 0
+    d2[25] = 0                    # and one lower
+    assert measure.d2_end_correction(d2, 4) == pytest.approx(-4 / 24)
+    with pytest.raises(MeasureError):
+        measure.d2_end_correction(d2, 2)
+    with pytest.raises(MeasureError):
+        measure.d2_end_correction(d2[:20], 4)

@@ -8,6 +8,8 @@ C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=IBIAS}
 C {devices/ipin.sym} -200 -140 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=ENB}
 C {devices/opin.sym} -200 -220 0 0 {name=p4 lab=VREF}
+C {devices/opin.sym} -200 -240 0 0 {name=p12 lab=VREFL}
+C {devices/opin.sym} -200 -250 0 0 {name=p13 lab=VREFH}
 C {devices/opin.sym} -200 -260 0 0 {name=p5 lab=IB1}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=IB2}
 C {devices/opin.sym} -200 -340 0 0 {name=p7 lab=IB3}
@@ -90,13 +92,13 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l44 lab=VDD}
 T {W 4u: Ron below 0.5% of R} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=R1 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=R1 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l45 lab=RTOP}
-C {devices/lab_pin.sym} 1100 -270 0 1 {name=l46 lab=VREF}
+C {devices/lab_pin.sym} 1100 -270 0 1 {name=l46 lab=VREFH}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l47 lab=VSS}
-T {75 kOhm: 12 uA, tau 75 ns} 1140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R2 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -330 0 1 {name=l48 lab=VREF}
+T {72 of 150 squares; 12 uA, tau 75 ns} 1140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R2 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l48 lab=VREFL}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l49 lab=RBOT}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l50 lab=VSS}
 T {matches R1} 1440 -260 0 0 0.2 0.2 {}
@@ -150,3 +152,27 @@ C {devices/lab_pin.sym} 800 -670 0 1 {name=l80 lab=VSS}
 C {devices/capa.sym} 1100 -700 0 0 {name=Cw12 value=20f}
 C {devices/lab_pin.sym} 1100 -730 0 1 {name=l81 lab=VREF}
 C {devices/lab_pin.sym} 1100 -670 0 1 {name=l82 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -900 0 0 {name=R3 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -930 0 1 {name=l107 lab=VREFH}
+C {devices/lab_pin.sym} 1100 -870 0 1 {name=l108 lab=VREF}
+C {devices/lab_pin.sym} 1080 -900 0 0 {name=l109 lab=VSS}
+T {VT: 2% of VDD} 1140 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -900 0 0 {name=R4 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -930 0 1 {name=l110 lab=VREF}
+C {devices/lab_pin.sym} 1400 -870 0 1 {name=l111 lab=VREFL}
+C {devices/lab_pin.sym} 1380 -900 0 0 {name=l112 lab=VSS}
+T {matches R3} 1440 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -900 0 0 {name=C3 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -930 0 1 {name=l113 lab=VREFH}
+C {devices/lab_pin.sym} 2000 -870 0 1 {name=l114 lab=VSS}
+T {0.5 pF: holds VREFH through comparator H's kick} 2040 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -900 0 0 {name=C4 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -930 0 1 {name=l115 lab=VREFL}
+C {devices/lab_pin.sym} 2300 -870 0 1 {name=l116 lab=VSS}
+T {0.5 pF: holds VREFL through comparator L's kick} 2340 -860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 -900 0 0 {name=Cw14 value=10f}
+C {devices/lab_pin.sym} 2600 -930 0 1 {name=l117 lab=VREFH}
+C {devices/lab_pin.sym} 2600 -870 0 1 {name=l118 lab=VSS}
+C {devices/capa.sym} 2800 -900 0 0 {name=Cw15 value=10f}
+C {devices/lab_pin.sym} 2800 -930 0 1 {name=l119 lab=VREFL}
+C {devices/lab_pin.sym} 2800 -870 0 1 {name=l120 lab=VSS}

@@ -29,12 +29,18 @@ Vlref lrefs 0 {vdd}
 Vl2 l2s 0 0
 Ven ens 0 {vdd}
 Vselp2 selp2s 0 {selp2*vdd}
-Vd1 d1s 0 {d1*vdd}
+Vsel7 sel7s 0 {(d1 == -1)*vdd}
+Vsel8 sel8s 0 {(d1 == 0)*vdd}
+Vsel9 sel9s 0 {(d1 == 1)*vdd}
+Vsel10 sel10s 0 {(d1 == 2)*vdd}
 Rlref lrefs lref 1k
 Rl2 l2s l2 1k
 Ren ens en 1k
 Rselp2 selp2s selp2 1k
-Rd1 d1s d1 1k
+Rsel7 sel7s sel7 1k
+Rsel8 sel8s sel8 1k
+Rsel9 sel9s sel9 1k
+Rsel10 sel10s sel10 1k
 
 * DELAY LINE
 Xline ref lref l2 fb en rin ro fbi t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
@@ -60,9 +66,9 @@ Xflop15 fbi t15 tb15 frst q15 qb15 vdd 0 sa_flop
 Xflop16 fbi t16 tb16 frst q16 qb16 vdd 0 sa_flop
 
 * EDGE SELECT
-Xsel t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 q1 q2 q3 q4 q5 q6 q7 q8 q9
+Xsel t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 q1 q2 q3 q4 q5 q6 q7 q8 q9
 + q10 q11 q12 q13 q14 q15 q16 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
-+ fbi selp2 d1 ro rin a b vdd 0 edge_select
++ fbi selp2 sel7 sel8 sel9 sel10 ro rin a b vdd 0 edge_select
 Xla a vdd 0 bench_pfd_load
 Xlb b vdd 0 bench_pfd_load
 

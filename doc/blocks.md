@@ -22,7 +22,7 @@ REF rises at 0 ns. CLK4 rises at 0, 6.1, 12.2 and 18.3 ns and falls at 3.05, 9.1
 | RST1 | 6.1 | 12.2, and 18.3 to 21.35 | holds PFD 1 in reset |
 | RST2 | 18.3 | 12.2 | holds PFD 2 in reset (released in P2 only) |
 | FRST | 18.3 | 21.35 | resets the sampler flops |
-| CMP1 | 6.1 | 12.2 | comparator 1 decides at the rising edge |
+| CMP1 | 6.1 | 12.2 | comparators L, M and H decide at the rising edge |
 | CMP2 | 21.35 | 9.15 | comparator 2 decides at the rising edge |
 | SAMP | 18.3 | 21.35 | Cs samples V1F (follower output) |
 | XFER | 12.2 | 18.3 | Cs is discharged into stage 2's summing node |
@@ -37,20 +37,20 @@ SAMP and XFER are made non-overlapping by the sequencer. Nothing switches betwee
 |---|---|---|
 | delay_unit | IN OUT OUTB VDD VSS | two inverters; OUTB is the first inverter's output, OUT the second's; Td (IN to OUT) about 100 ps at tt with its loads |
 | sa_flop | CLK D DB RST Q QB VDD VSS | StrongARM latch and SR latch; at CLK's rising edge Q goes high if D > DB, else QB goes high; Q and QB are both low while RST is high and until the latch resolves; the result holds until RST |
-| edge_select | T8 ... T24 Q1 ... Q16 QB1 ... QB16 FBI SELP2 D1 RO RIN A B VDD VSS | SELP2 low: A is tap k+8 where Q(k) and QB(k+1) are high (Q0 and QB17 are taken as high), RIN is FBI and B is RO through a gate matched to A's path; SELP2 high: A is T16 through gate k = 8, RIN is T9 when D1 is high, else T8 |
+| edge_select | T7 ... T24 Q1 ... Q16 QB1 ... QB16 FBI SELP2 SEL7 SEL8 SEL9 SEL10 RO RIN A B VDD VSS | SELP2 low: A is tap k+8 where Q(k) and QB(k+1) are high (Q0 and QB17 are taken as high), RIN is FBI and B is RO through a gate matched to A's path; SELP2 high: A is T16 through gate k = 8, RIN is the tap (T7 to T10) whose one-hot select is high |
 | pfd | A B RST SWAP UP UPB DN DNB VDD VSS | tri-state PFD with a reset delay of 0.3 to 0.5 Td; A's flop drives UP and B's drives DN while SWAP is low, and the two are exchanged while SWAP is high; RST high holds both flops reset |
 | charge_pump | UP UPB DN DNB OUT DUMP IB VDD VSS | cascoded source and sink of 60 uA, always on; UP high steers the source to OUT, else to DUMP; DN high steers the sink to OUT, else to DUMP; IB takes 10 uA from the bias into the cell's NMOS diode |
 | comparator | CLK INP INN OUT OUTB VDD VSS | StrongARM and SR latch; at CLK's rising edge OUT goes high if INP > INN; the result holds until the next rising edge |
 | ota_follower | IN OUT IB VDD VSS | five-transistor OTA in unity gain; IB takes 10 uA |
 | ota_folded | INP INN OUT IB VDD VSS | folded-cascode OTA, 80 uA in all; IB takes 10 uA |
-| bias | IBIAS EN ENB VREF IB1 IB2 IB3 IB4 IB5 VDD VSS | IBIAS: 10 uA from the bench into an NMOS diode; IB1 to IB5 each source 10 uA into a consumer's NMOS diode; VREF = VDD/2 from res_high_po with MIM decoupling; with EN low every branch is off |
+| bias | IBIAS EN ENB VREF VREFL VREFH IB1 IB2 IB3 IB4 IB5 VDD VSS | IBIAS: 10 uA from the bench into an NMOS diode; IB1 to IB5 each source 10 uA into a consumer's NMOS diode; VREF = VDD/2 and VREFH, VREFL = VREF +- VT from one res_high_po string with MIM decoupling; with EN low every branch is off |
 
 ## Levels above (SPICE)
 
 | block | ports | content |
 |---|---|---|
 | delay_line | REF LREF L2 FB EN RIN RO FBI T1 ... T24 TB1 ... TB16 P8 P9 VDD VSS | P8 and P9 are T8 and T9 buffered for pump 2's PFD (every tap and replica node carries a copy of the buffer's first inverter), input gate (line input = EN and (REF and LREF or L2)), 24 delay units, FB gate and buffer (FBI = buffered FB and EN, clocks the 16 flops), the 8-unit replica from RIN to RO loaded like the line, the 16 sampler flops are outside |
-| stage1 | A B RST1 SWAP CMP1 HOLD VREF IBP IBF V1 V1F D1 D1B VDD VSS | pfd, charge_pump (OUT = V1, DUMP = V1F), C1 = 0.25 pF from V1 to VSS, ota_follower (IN = V1, OUT = V1F), comparator 1 (INP = V1, INN = VREF), hold switch from V1 to VREF |
+| stage1 | A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS | pfd, charge_pump (OUT = V1, DUMP = V1F), C1 = 0.25 pF from V1 to VSS, ota_follower (IN = V1, OUT = V1F), comparators L, M and H (INP = V1, INN = VREFL, VREF, VREFH), the D1 decoder, hold switch from V1 to VREF |
 | stage2 | V1F P8 P9 RST2 SAMP XFER CMP2 HOLD VREF IBP IBO IBD V2 D2 D2B VDD VSS | Cs = 0.125 pF from a switched top plate to VREF (to V1F in SAMP, to the summing node in XFER), ota_folded with Cf = 0.25 pF, pfd 2 on P8 and P9, charge_pump 2 into the summing node with its DUMP on an ota_follower of VREF (bias from IBD), comparator 2 (INP = V2, INN = VREF), hold switch across Cf |
 | sequencer | ENABLE CLK4 REF EN ENB LREF L2 SELP2 RST1 RST2 FRST CMP1 CMP2 SAMP XFER OCLK HOLD VDD VSS | the table above, static CMOS |
 | lasmir_tdc | VDD VSS REF FB CLK4 ENABLE IBIAS DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID | the whole converter |
@@ -58,6 +58,6 @@ SAMP and XFER are made non-overlapping by the sequencer. Nothing switches betwee
 ## Signs
 
 - P0: A (tap k+8) leads B (FBI through the replica) by the residual r Td, so UP is the longer pulse and V1 rises by r units.
-- P2: A = T16, B = T9 (D1 high) or T8 (D1 low) through the replica. The one-tap pair with SWAP high lowers V1 by one unit. The zero pair adds only the constant overlap charge.
-- Comparator 1 gives D1 = 1 when V1 > VREF.
+- P2: A = T16, B = T(8 + D1) through the replica. With SWAP high a pair of D1 taps lowers V1 by D1 units (D1 = -1 raises it by one). The zero pair adds only the constant overlap charge.
+- D1 is decoded once from comparators L, M and H and leaves stage 1 as four one-hot selects (SEL7 to SEL10 for D1 = -1 to 2). M decides first: with M high D1 is 1, or 2 when H is high too; with M low D1 is 0, or -1 when L is low too. A bubble (H high with M low, or L low with M high) is read as the outer comparator on M's side. The same selects drive the edge select and the output path.
 - Stage 2: XFER lowers V2 by (Cs/Cf)(V1F - VREF). Comparator 2 gives D2 = 1 when V2 > VREF. In the next P2, pump 2 lowers V2 by one unit for D2 = 1 and raises it by one unit for D2 = 0.

@@ -25,6 +25,12 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - The follower had 14 mV of systematic offset at ff. Cause: DIBL with unequal drain voltages at L 0.5. Fix: input L 0.75, load L 1.5.
 - A 125 fF decoupling capacitor on V1F left 3.6% of settling error on Cs. Fix: 62 fF and a wider input pair, 1.1%.
 
+- Stage 1 wound up wherever its effective residual left 0 to 1 unit, because a one-bit loop removes at most one unit a cycle and every constant charge shifts the residual. Converged at tt, the first circuit's residual at 8.48 taps was about 1.12 units and V1 climbed 3 mV a cycle. Fix: comparators L, M and H at VREF - VT, VREF and VREF + VT, D1 from -1 to 2, and the P2 pair's B leg from tap 8 + D1 (taps 7 to 10). The transfer runs of 2026-12-20 at tt (reltol 1e-3, schematic) then held V1 within 1.0 unit beyond VT at all five intervals, and the effective residual offset c read 0.63 to 0.67 unit.
+- The tap 7 leg of the P2 select needed a tap 7 input with the same load as every other leg. Fix: the delay line's dummy gate load on T7 gave way to the edge select's tap 7 inverter, pass device and off copy, and the off copy on the tap 10 inverter became that leg's pass device, so every tap keeps two switch loads.
+- VT came out at 46 mV at tt (2.6% of VDD) where the string's 3 um segments were drawn for 2%. Cause: the res_high_po contact ends add about one micrometre of body to each segment. Kept, since VT only has to lie between one and a few units: it is 2.7 units at tt, where the measured unit is 17.1 mV.
+- The measured unit is 17.1 mV at tt, not the 26 mV of the plan's budget table. The pump's charge per picosecond of pulse difference at these pulse widths is that of about 37 uA rather than 60 uA; the constant of the zero pair is 23.7 mV (1.4 units). Not traced further; every budget in units uses the measured unit.
+- Path B's edge movement of the first circuit (P2 pairs from 234 to 246 ps) did not appear at reltol 1e-3: the one-tap removal steps of the 8.0-tap run of 2026-12-20 lie within 0.7 mV of each other. It came from the looser tolerance of the first bench settings.
+
 ## Comparator, bias and stage 2
 
 - The comparator repeated its last decision at 1 mV. Cause: the SR latch's NAND inputs loaded the two sides differently by state. Fix: equal inverters feed a NOR latch.
@@ -58,6 +64,15 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - At ff the 4.75-tap run of the first CI run jumped by 8 codes part-way and stayed there. The run of 2026-12-20 with the bridge at VDD/2 held its code (mean 6.21 against 4.75 taps plus the common offset), so the unknown level was the likely cause; the jump itself was not traced.
 - At ss, 1.62 V, -40 C stage 1 wound up at 11.25 and 14.5 taps: V1 - VREF rose to 0.71 and 0.84 V, D1 stayed at one value and the codes held at 13 and 16, so the transfer error was 0.317 LSB after one common offset (runs of 2026-12-20). The likely cause is the tap-boundary case (design review, row 13), whose P0 pair exceeds the one-tap P2 pair by more at ss; not traced yet, and listed as open.
 - The wake-up run at ss of 2026-12-20 gave no figure: the codes alternated between 5 and 13 from code 10 to code 33 (VALID rose at 630 ns, near code 25) and then held at 10, and the 70-cycle record ended two codes before the 24-code means could agree. Cause: the record was sized for a wake near the plan's 24 cycles, not for the 1 us limit. Fix: 90 cycles, so that a first settled code as late as the limit (code 40 after ENABLE) still has the 48 codes that the wake figure compares.
+
+- The D2 window rule found no start at 14.5 taps at tt. Cause: D2 alternated with a single slip at cycle 23, so every 24-code window that the 38-cycle record allows straddles the slip and has unequal ends. Fix: the transfer bench then takes the first start and adds stage 2's end term, 4(D2 after the window - D2 before it)/24, back to the mean, which equals what a matched window gives. The term is printed for every interval.
+- The gain bench placed FB from the taps' 50% points, but flops 8 and 9 decide where a tap crosses its complement, about 0.31 tap earlier, so residuals meant for 0.9 of tap 8 landed on k = 9. Fix: FB is placed from the complement crossings measured in the same sample.
+- V1 keeps settling 3 to 7 ns after the P0 pulse, about 9 mV of tail of which 1.5 mV per tap depends on the residual, so a step read before the comparators clock reads the gain about 8% high. Fix: the gain bench reads whole-cycle steps 0.3 ns before REF.
+- The first comparator decision after the operating point moves V1 by about 2 mV more than later ones. Fix: the gain bench measures from its second cycle.
+- Without mismatch the gain bench reads +2.6% at tt and +3.4% at ff (reltol 1e-4, no bypass), most of the 5% limit. Not traced yet.
+- The gain bench at reltol 1e-3 with bypass read +7.4% at tt against +2.6% at reltol 1e-4 without bypass, and its cycle steps scattered by 0.58 mV rms against 0.056 mV. The bench therefore runs at the reference settings, about 9 minutes of one core a sample.
+- Power-down current at ff, 1.98 V, 125 C is 63 uA. Cause: off-state leakage of minimum-length pfet_01v8, 224 nA per micrometre there against 1.2 nA for pfet_01v8_hvt, spread over every block; the bias outputs IB1 to IB5 also float near 0.4 V and leave the mirrors partly on. Clamps on IB1 to IB5 and on IBIAS lowered the total by only 2 uA and made the active run's operating point come out with ENABLE at mid-rail, so they were taken out. Not fixed: the logic PMOS that sit off in power-down need hvt or a longer channel.
+- The IBIAS pin rose to 38 V in power-down, because the bench's 10 uA source drives a pin whose diode is switched off. Not fixed: a clamp from IBIAS to VSS driven by ENB.
 
 ## Recombination
 
