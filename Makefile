@@ -6,7 +6,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep gain layout model-fft datasheet clean
+.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain layout model-fft datasheet clean
 
 all: netlist rtl
 
@@ -53,6 +53,10 @@ convergence: netlist rtl
 TAP_SWEEP := 7.9 7.95 8.0 8.05 8.2 8.4 8.6 8.8 9.0 9.05 9.1
 tap-sweep: netlist rtl
 	$(PYTHON) benches/transfer.py --corner tt --vdd 1.8 --temp 27 --intervals $(TAP_SWEEP) --out $(BUILD)/tap_sweep
+
+# CROSSED CORNERS
+crossed-corners: netlist
+	$(PYTHON) scripts/crossed_corners.py --out $(BUILD)/crossed_corners --report doc/crossed_corners.md
 
 # RESIDUAL GAIN, ONE SAMPLE WITHOUT MISMATCH
 # The converged gain bench costs about 9 minutes of one core a sample, so its 48 mismatch

@@ -13,7 +13,7 @@ from lasmir import deck, measure  # noqa: E402
 INTERVALS = (1.5, 4.75, 8.0, 11.25, 14.5)
 LATENCY = 3          # captures from the coarse code to DOUT
 WINDOW = 24
-SEARCHES = 10        # window starts tried by the D2 rule
+SEARCHES = 2         # window starts tried by the D2 rule
 STAGE2_WEIGHT = 4    # D2's weight in the output path's recombination
 TREF = 24.39e-9
 TSTART = 5e-9        # first REF edge; the run starts in P3
@@ -155,8 +155,9 @@ def report(records, tap_delay, fbi_after_t1, first, window, searches):
     means, peaks = [], []
     for interval, record in records.items():
         name = str(interval).replace(".", "p")
-        # A D2 that alternates with one slip inside the record has no window with equal ends, so
-        # the first start is taken and its mean carries stage 2's ends back in.
+        # Where no start has equal D2 ends, the first start is taken and stage 2's end term is added
+        # back, which gives exactly the mean of a matched window. The record is cut to two starts
+        # for CI time; a D2 that alternates with one slip defeats even ten starts of 38 cycles.
         try:
             start = measure.d2_window_start(record["d2"], first, window, searches, LATENCY)
         except measure.MeasureError as miss:

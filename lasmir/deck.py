@@ -8,6 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # process, resistor corner, capacitor corner
 CORNERS = {"tt": ("tt", "typical", "typical"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
+# passives against transistors, for the crossed-corner runs outside sign-off
+CROSSED = {"ss_lowrc": ("ss", "low", "low"), "ff_highrc": ("ff", "high", "high")}
 VDD_RANGE = (1.62, 1.98)
 TEMP_RANGE = (-40.0, 125.0)
 
@@ -18,7 +20,7 @@ class DeckError(RuntimeError):
 
 def check_point(corner, vdd, temp):
     """Refuse a corner, supply or temperature outside the specification."""
-    if corner not in CORNERS:
+    if corner not in CORNERS and corner not in CROSSED:
         raise DeckError(f"unknown corner '{corner}'; the kit's corners here are {', '.join(sorted(CORNERS))}")
     if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
         raise DeckError(f"VDD {vdd} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
@@ -32,7 +34,7 @@ def kit_header(corner, vdd, temp):
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     if not kit.is_dir():
         raise DeckError(f"the kit's combined models are missing at {kit}")
-    process, res, cap = CORNERS[corner]
+    process, res, cap = CORNERS.get(corner) or CROSSED[corner]
     res_name = "nom" if res == "typical" else res
     cap_name = "nom" if cap == "typical" else cap
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",

@@ -40,7 +40,7 @@ XM1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 p
 XM2 IBIAS PD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 REN VDD EN 1k
 RENB VSS ENB 1k
-XBIAS IBIAS EN ENB VREF IB1 IB2 IB3 IB4 IB5 VDD VSS bias
+XBIAS IBIAS EN ENB VREF VREFL VREFH IB1 IB2 IB3 IB4 IB5 VDD VSS bias
 XM3 IB1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

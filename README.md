@@ -6,16 +6,17 @@ Lasmir is a noise-shaping time-to-digital converter, a hard macro on SKY130 for 
 REF --> delay line (16 + 8 units) --taps--> 16 StrongARM flops --thermometer--------------+
           |  tap k+8                           ^ FBI (buffered FB)                        |
           v                                    |                                          v
-       edge select: A = tap k+8,  B = FBI through an 8-unit replica            output path (RTL)
-          |                                                                   coarse + D1 - 4(D2 - D2')
+       edge select: P0  A = tap k+8,  B = FBI through an 8-unit replica         output path (RTL)
+                    P2  A = tap 16,   B = tap 8+D1 through the replica        coarse + D1 - 4(D2 - D2')
+          |
           v
-       PFD --> direction swap --> cascoded pump --> C1 --> comparator 1 --D1-->
+       PFD --> direction swap --> cascoded pump --> C1 --> comparators L, M, H --D1 in -1..2-->
                                                      |
                                      follower (also the pump's dump node) --> Cs
                                      stage 2: folded-cascode integrator with Cf,
                                      unit pump 2 (dump on a VREF follower), comparator 2 --D2-->
 CLK4 --> sequencer (phases, launches, selects, resets, wake count)      DOUT[5:0], VALID
-IBIAS --> bias (five 10 uA outputs), VREF = VDD/2
+IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 ```
 
 ## Results
@@ -63,6 +64,15 @@ make test                              # unit tests, then signoff run on every c
 ```
 
 `make sim` defaults to tt, 1.8 V and 27 C and writes build/sim/CORNER_VDDV_TEMPC/summary.txt. It refuses an unknown corner, a supply outside 1.62 to 1.98 V and a temperature outside -40 to 125 C before it simulates anything. `make layout`, `make model-fft` and `make datasheet` are not built yet and say so.
+
+Longer runs stay out of CI and record their results:
+
+| target | what it runs | cost |
+|---|---|---|
+| `make convergence` | the converter deck at the benches' settings against reltol 1e-4 without bypass, at tt and ff (doc/convergence.md) | about an hour of one core |
+| `make tap-sweep` | the transfer bench at eleven intervals from 7.9 to 9.1 tap delays at tt | about five hours of one core |
+| `make crossed-corners` | each block's shortest bench at the crossings of the ranges (doc/crossed_corners.md) | about 15 minutes |
+| `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
 
 The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 

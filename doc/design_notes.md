@@ -11,6 +11,7 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - The code switched 0.36 Td before the tap's 50% point, so stage 1 would have seen residuals from -0.36 to 0.64 unit. Fix: two inverters ahead of the FBI leg of the replica selector, whose three legs stay identical. At tt the boundary now sits at +0.02 unit.
 - Unit 1 was 9 ps fast. Cause: the line input lacked a tap's loads. Fix: the line input carries them, and the input gate's pull-down stack is wider.
 - Pump 2's PFD on T8 and T9 would have slowed units 8 and 9. Fix: T8 and T9 reach it through two inverters, and every other tap, the line input and the replica nodes carry a copy of the first inverter.
+- At ss, 1.62 V, -40 C stage 1 wound up at every interval (transfer runs of 2026-12-20): V1 reached 0.58 V above VREF in the first cycle and stayed there. Cause: the edge select's shared nodes (X of path A, Z of the B select, Y ahead of B) were restored high only through NMOS pass devices, which reach about VDD - 0.8 V there, below the following inverter's threshold, so the keepers never took over. A stayed high from the P0 edge until the next cycle and B from the start, so the P2 pair never fired and the PFD held one pump output on until reset. The same mechanism is the likely cause of the first circuit's wind-up at ss at 11.25 and 14.5 taps. Fix: every pass device and off copy on those nodes has a PMOS twin, so each select is a transmission gate. A 2.2-cycle run at ss at 1.5 taps then showed P2 pairs in every cycle and V1 between -22 and +54 mV.
 - Path A's shared node in the edge select left the operating point singular. Cause: the node has only its keeper while no gate is selected, and a stray wire capacitor was its only other element. Fix: the stray capacitor was removed, and benches start the node high.
 
 ## Stage 1
