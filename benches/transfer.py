@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -116,6 +117,9 @@ def read_record(folder, vdd, cycles):
     }
 
 
+RUN_GB = 1.7         # a converter run's resident size, mostly the kit's per-instance models
+
+
 def available_gb():
     for line in pathlib.Path("/proc/meminfo").read_text().split("\n"):
         if line.startswith("MemAvailable:"):
@@ -123,17 +127,30 @@ def available_gb():
     raise OSError("no MemAvailable in /proc/meminfo")
 
 
+def wait_until_loaded(process, polls=300):
+    """Wait, one second a poll, until a new run has read its netlist or has ended."""
+    status = pathlib.Path(f"/proc/{process.pid}/status")
+    for _ in range(polls):
+        if process.poll() is not None or not status.exists():
+            return
+        for line in status.read_text().split("\n"):
+            if line.startswith("VmRSS:") and int(line.split()[1]) / 2**20 > 0.8 * RUN_GB:
+                return
+        time.sleep(1)
+
+
 def run_intervals(texts, folders):
-    """Run the interval decks side by side, up to three on a machine of eight cores. A converter
-    run holds about 1.7 GB, mostly the kit's models, and signoff runs other benches beside this
-    one, so a further run starts only while 4 GB stay free."""
+    """Run the interval decks side by side, up to three on a machine of eight cores. signoff runs
+    the other corners and benches beside this one, so a further run starts only once the last
+    one has loaded and room for about three more runs stays free."""
     side_by_side = max(1, min(len(texts), 3 * len(os.sched_getaffinity(0)) // 8))
     waiting = list(texts)
     running = {}
     while waiting or running:
-        while waiting and len(running) < side_by_side and (not running or available_gb() > 4):
+        while waiting and len(running) < side_by_side and (not running or available_gb() > 3.5 * RUN_GB):
             key = waiting.pop(0)
             running[key] = deck.start(texts[key], folders[key])
+            wait_until_loaded(running[key])
         done = next(iter(running))
         deck.finish(running.pop(done), folders[done])
 

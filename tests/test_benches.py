@@ -78,3 +78,13 @@ def test_wakeup_record_garbled_fails(tmp_path):
 def test_wakeup_record_spans_the_limit():
     end = wakeup.transfer.TSTART + wakeup.record_cycles() * wakeup.TREF
     assert end >= wakeup.TENABLE + 1e-6 + wakeup.TAIL * wakeup.TREF
+
+
+# TRANSFER SCHEDULING
+def test_wait_until_loaded_returns_when_the_run_ends():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import transfer
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    transfer.wait_until_loaded(process, polls=30)
+    assert process.poll() is not None
+    assert 0 < transfer.available_gb() < 4096

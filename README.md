@@ -78,16 +78,19 @@ The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Icaru
 
 ## Design
 
-The blocks, their ports and the conversion-cycle timing are in doc/blocks.md. Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` with the kit's xschemrc. The levels above them (delay line, stage 1, stage 2, sequencer, top) are hand-written SPICE in spice/. The output path is rtl/lasmir_out.sv. In the transistor benches it is co-simulated through ngspice's d_cosim with Icarus, so until its synthesized netlist runs on the kit's cells, its current is not in the power and power-down figures.
+The blocks, their ports and the conversion-cycle timing are in doc/blocks.md. Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` with the kit's xschemrc. The levels above them (delay line, stage 1, stage 2, sequencer, top) are hand-written SPICE in spice/. The output path is rtl/lasmir_out.sv. In the transistor benches it is co-simulated through ngspice's d_cosim with Icarus, so its current is not in the power and power-down figures.
 
-Two changes to the plan came out of the first circuit. Stage 2's bipolar unit pump makes a two-unit step between its decisions, so D2 is weighed by 4 in the recombination, not 2, and the coarse code and D1 wait two captures for the D2 that carries their error (doc/design_notes.md, Recombination). Pump 2 dumps into a follower of VREF rather than into VREF itself.
+Stage 1 has three comparators on V1: M at VREF, H at VREF + VT and L at VREF - VT, with VT taken from the VREF string (46 mV at 1.8 V, 2.7 units at tt). D1 runs from -1 to 2 and is decoded once, M first, into four one-hot selects that choose the P2 pair's B leg from tap 7, 8, 9 or 10 and also enter the output path, so a bubble is read the same way by both. A one-bit stage 1 accepted only 0 to 1 unit of effective residual and wound up wherever the constant charges pushed the residual out of that range; the effective residual now has an offset c of 0.3 to 0.7 unit and a range of 0 to 2 units.
+
+Three changes to the plan came out of the circuit. Stage 2's bipolar unit pump makes a two-unit step between its decisions, so D2 is weighed by 4 in the recombination, not 2, and the coarse code and D1 wait two captures for the D2 that carries their error (doc/design_notes.md, Recombination). Pump 2 dumps into a follower of VREF rather than into VREF itself. The edge select's shared nodes are driven through transmission gates, because NMOS passes could not restore them high at ss, 1.62 V, -40 C and the P2 pair never fired there.
 
 The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept; they are maintained as schematics.
 
-## Simulation cost
+## Simulation settings and cost
 
-The whole converter has 1,921 transistors (scripts/device_count.py), against the plan's 1,100. The sampler flops (16 of 41) and the delay line with its replica and matched dummy loads (394) take more than half. One converter cycle costs about 32 s of one core at tt (ten cycles at 8.0 taps, run of 2026-12-20) in ngspice 45 with KLU, device bypass and the looser tolerances of benches/converter.inc.sp, and 40 to 55 s with the machine loaded, against the budget of 12 s. A two-cycle run at 8.0 taps at tt on 2026-12-20, profiled with ngspice's rusage, took 67 s of transient analysis: 1,597 time points, 330 of them rejected, 7,195 Newton iterations, and 49 s of the 67 in loading the device models, so nearly every transistor is evaluated at every iteration. Reading the netlist and expanding the kit's models adds 34 s to every run and the operating point 8 s. About two thirds of the time points come from the output path's input bridges, which stop the analog solver at every crossing of the flops' outputs; without the bridges the same options took 491 points, but V1 then left the fine-step answer by hundreds of millivolts, while with the bridges it stays within 17 mV of runs with a 10 ps maximum step and takes the same comparator decisions (the two 10 ps runs, with and without the bridges, differ by up to 11 mV from each other) (doc/design_notes.md, Whole converter). The CI run of commit 0f9ddfa took 82 minutes on 8 cores, and a second on commit 3a4f348, which changed only text, took 91 minutes with the same figures and verdict; most of it the fifteen 34-cycle transfer runs (two intervals of a corner side by side, so three rounds of about 26 minutes), the three 90-cycle wake-up runs and the 48 gain samples (about 3 minutes each on the loaded machine). signoff ran eight jobs at once, so up to 11 simulators ran together and at least 6.4 GB of the 24 GB stayed free. Counted from a sample of the running simulators every 30 s, the run used about 540 core-minutes, so a 2-core machine would need about four and a half hours, well over the 120-minute CI limit and the 200 core-minutes asked. Fewer flops and dummy loads, and a step control that does not lean on the bridges, are the next steps; the cost is on the pending list.
+The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: both take the same D1 decisions, and the per-event steps of V1 differ by up to 0.06 unit at tt and about 0.07 at ff, against the 0.02 unit that the plan asks. The settings are therefore not shown converged to that tolerance, and the pending list says so.
 
+The whole converter has 2,038 transistors (scripts/device_count.py). A converter cycle at reltol 1e-3 costs 45 s of one core at tt with about five simulators on the machine (9.9 cycles at 8.48 taps, run of 2026-12-20) and about 85 s with twelve, against the plan's 30 s: the runs are memory-bound, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,030 time points, 600 of them in the four edges of the delay line (launch and return in P0 and P2).
 ## Status
 
 This is the first landing: the whole converter as first-cut transistors, with every transistor row of the specification run by a bench at tt, ss and ff, except active power, which the specification gives at tt alone. Nothing is drawn yet, so rows that the specification judges on an extracted stage 1 are judged here on the schematic, and the configuration's model kind notes it.

@@ -66,6 +66,7 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - At ss, 1.62 V, -40 C stage 1 wound up at 11.25 and 14.5 taps: V1 - VREF rose to 0.71 and 0.84 V, D1 stayed at one value and the codes held at 13 and 16, so the transfer error was 0.317 LSB after one common offset (runs of 2026-12-20). The likely cause is the tap-boundary case (design review, row 13), whose P0 pair exceeds the one-tap P2 pair by more at ss; not traced yet, and listed as open.
 - The wake-up run at ss of 2026-12-20 gave no figure: the codes alternated between 5 and 13 from code 10 to code 33 (VALID rose at 630 ns, near code 25) and then held at 10, and the 70-cycle record ended two codes before the 24-code means could agree. Cause: the record was sized for a wake near the plan's 24 cycles, not for the 1 us limit. Fix: 90 cycles, so that a first settled code as late as the limit (code 40 after ENABLE) still has the 48 codes that the wake figure compares.
 
+- The CI run of commit 356ef4e ran up to 14 whole-converter simulators at once and left 336 MB of the 24 GB free. Cause: each transfer bench started three intervals at once, each run holds 1.7 GB, and the three corners' benches and the wake-up runs started together. Fix: a further interval starts only once the last one has read its netlist and about 6 GB stay free.
 - The D2 window rule found no start at 14.5 taps at tt. Cause: D2 alternated with a single slip at cycle 23, so every 24-code window that the 38-cycle record allows straddles the slip and has unequal ends. Fix: the transfer bench then takes the first start and adds stage 2's end term, 4(D2 after the window - D2 before it)/24, back to the mean, which equals what a matched window gives. The term is printed for every interval.
 - The gain bench placed FB from the taps' 50% points, but flops 8 and 9 decide where a tap crosses its complement, about 0.31 tap earlier, so residuals meant for 0.9 of tap 8 landed on k = 9. Fix: FB is placed from the complement crossings measured in the same sample.
 - V1 keeps settling 3 to 7 ns after the P0 pulse, about 9 mV of tail of which 1.5 mV per tap depends on the residual, so a step read before the comparators clock reads the gain about 8% high. Fix: the gain bench reads whole-cycle steps 0.3 ns before REF.
