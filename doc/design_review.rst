@@ -91,12 +91,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A one-bit stage 1 accepts only 0 to 1 unit of effective residual; converged at tt the first circuit's residual at 8.48 taps was about 1.12 units and stage 1 wound up.
      - serious
      - Comparators L, M and H, D1 from -1 to 2, the P2 pair's B leg from tap 8 + D1.
-     - benches/transfer.py at tt, reltol 1e-3, runs of 2026-12-20 (schematic): code error 0.025 LSB and best-fit error 0.025 LSB over the five intervals, V1 within 1.0 unit beyond VT everywhere (project row stage1_range). The FB sweep across tap 8 (make tap-sweep) was not run.
+     - benches/transfer.py in the CI run of commit 356ef4e (reltol 1e-3, schematic): code error 0.025, 0.025 and 0.067 LSB and best-fit error 0.025, 0.017 and 0.058 LSB at tt, ss and ff, and V1 at most 0.86 unit beyond VT (project row stage1_range). Reaching ss also needed transmission gates in the edge select (doc/design_notes.md). The FB sweep across tap 8 (make tap-sweep) was not run.
    * - 17
      - With c negative, L is in ordinary use and stage 2's mean input reaches 0.9 unit at ff.
      - serious
      - c made positive by the P0 leg of path B.
-     - The transfer bench prints c at each interval: 0.63 to 0.67 unit at tt (runs of 2026-12-20), L never fired. ss and ff are in the README's results. The existing two inverters of the FBI leg set c; no extra delay was added. The 16-sample mismatch run at ff was not made.
+     - The transfer bench prints c at each interval. In the CI run of commit 356ef4e it was 0.54 to 0.60 unit at tt, 0.54 to 0.59 at ss and 0.29 to 0.35 at ff, and L never fired. The existing two inverters of the FBI leg set c; no extra delay was added. The 16-sample mismatch run at ff was not made.
    * - 18
      - The 24-code mean telescopes to x plus 4(D2[a] - D2[b+1])/24, up to 0.17 LSB.
      - serious
@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Power with comparators L and H and the output path exceeds 1.5 mW.
      - serious
      - Pump 2, Cs and Cf at half scale; bias trimmed; table rebuilt from the per-block currents.
-     - benches/block_current.py power at tt (2026-12-20): 1.392 mW with L and H, by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
+     - benches/block_current.py power at tt in the CI run of commit 356ef4e: 1.397 mW with L and H, by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
    * - 20
      - At 45 s a converged cycle the CI work is about 630 core-minutes.
      - serious
      - 30 s a converged cycle, shorter wake record, gain bench on a line segment and stage 1, faults on short benches.
-     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. The wake record is 51 cycles. The gain bench costs 9 minutes a sample and is out of CI.
+     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. The wake record is 51 cycles and the transfer record 30. The CI run of commit 356ef4e took 62 minutes and about 410 core-minutes. The gain bench costs 9 minutes a sample and is out of CI.
    * - 21
      - A gain ratio from single events can be off by 9%.
      - serious

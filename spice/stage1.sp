@@ -1,6 +1,7 @@
 * Lasmir stage 1
 
 .subckt stage1_nor2 A B Y VDD VSS
+* The stacked PMOS are four times the NMOS width, so the select rises about as fast as it falls.
 XM1 YP A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM2 Y B YP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM3 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -21,25 +21,43 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), each from the run named beside it. The limits are those of the specification.
+Figures from the schematic (no block is drawn yet), from the CI runs of commits 356ef4e and ef396b7 on 2026-12-20, which gave the same figures, unless the run column says otherwise. The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
 
-| figure | value | limit | corner | source | run |
-|---|---|---|---|---|---|
-| static transfer, error after one common offset (function_typical, function) | 0.217 / 0.317 / 0.167 LSB; ss not met | 0.3 LSB | tt / ss / ff | schematic | CI run |
-| static transfer, best-fit error (static_transfer) | 0.146 / 0.333 / 0.154 LSB; ss not met | 0.3 LSB | tt / ss / ff | schematic | CI run |
-| tap delay in the converter | 109.4 / 163.3 / 89.3 ps | | tt / ss / ff | schematic | CI run |
-| active power, transistors only | 1.382 mW | 1.5 mW | tt | schematic | CI run |
-| power-down current | 0.126 / 0.0024 / 58.3 uA; ff not met | 10 uA | tt / ss / ff | schematic | CI run |
-| integrator droop per cycle | 0.115 / 0.071 / 0.012 % of the unit | 5% | tt / ss / ff | schematic | CI run |
-| stage 1 leak with the pump firing (project row pump_leak) | -0.092 / -0.117 / -0.516 % a cycle | within 1% | tt / ss / ff | schematic | CI run |
-| follower phase margin | 74.7 / 85.3 / 74.1 deg | 60 deg | tt / ss / ff | schematic | CI run |
-| integrator phase margin | 83.8 / 100.1 / 83.4 deg | 60 deg | tt / ss / ff | schematic | CI run |
-| wake-up, ENABLE to first valid code | 619.5 / 619.8 / 619.4 ns | 1000 ns | tt / ss / ff | schematic | CI run |
-| residual gain match, 16 mismatch samples | not met: 13 of 48 samples give a figure (12 at tt, 1 at ff), from 1.7% to 91% | 5% | tt, ss, ff | schematic | CI run |
-| in-band time error | not built (needs the model) | 0.5 ps rms | | | |
-| model agreement | not built | 0.15 LSB | | | |
+| figure | tt | ss | ff | limit | source | run |
+|---|---|---|---|---|---|---|
+| static transfer, error after one common offset (function_typical, function) | 0.025 LSB | 0.025 LSB | 0.067 LSB | 0.3 LSB | schematic | CI run |
+| static transfer, best-fit error (static_transfer) | 0.025 LSB | 0.017 LSB | 0.058 LSB | 0.3 LSB | schematic | CI run |
+| effective residual offset c over the five intervals | 0.54 to 0.60 unit | 0.54 to 0.59 unit | 0.29 to 0.35 unit | plan: 0.15 to 0.7 | schematic | CI run |
+| V1 beyond VT, largest over the intervals (project row stage1_range) | 0.86 unit | 0.61 unit | -0.22 unit | 2 units | schematic | CI run |
+| tap delay in the converter | 108.9 ps | 162.2 ps | 87.5 ps | | schematic | CI run |
+| unit step on C1, and VT | 17.4 mV, 2.65 units | 21.9 mV, 1.90 units | 15.8 mV, 3.19 units | | schematic | CI run |
+| active power, transistors only | 1.397 mW | | | 1.5 mW | schematic | CI run |
+| power-down current | 0.83 uA | 0.014 uA | 63.9 uA, not met | 10 uA | schematic | CI run |
+| integrator droop per cycle | 0.116% | 0.070% | 0.005% | 5% of the unit | schematic | CI run |
+| stage 1 leak with the pump firing (project row pump_leak) | -0.093% | -0.115% | -0.497% | within 1% | schematic | CI run |
+| follower phase margin | 74.7 deg | 85.3 deg | 74.1 deg | 60 deg | schematic | CI run |
+| integrator phase margin | 83.8 deg | 100.1 deg | 83.4 deg | 60 deg | schematic | CI run |
+| wake-up, ENABLE to first valid code | 619.5 ns | 619.8 ns | 619.4 ns | 1000 ns | schematic | CI run |
+| residual gain match | -1.25% (one mismatch sample); +2.6% without mismatch | not run | +3.4% without mismatch | 5% over 16 samples | schematic | make gain and one signoff sample, runs of 2026-12-20 |
+| in-band time error | not built (needs the model) | | | 0.5 ps rms | | |
+| model agreement | not built | | | 0.15 LSB | | |
 
-The CI run is `.ci/run` on a fresh clone of commit 0f9ddfa, on this 8-core machine, on 2026-12-20; it took 82 minutes. At ss, 1.62 V, -40 C the function and static-transfer rows are not met: stage 1 winds up at 11.25 and 14.5 taps (V1 - VREF reaches 0.84 V), so those codes are coarse only, and the wake-up figure there reads a converter in that state. Power-down at ff is 58 uA against 10 uA, and the gain bench mostly fails to find its k = 8 cycle or both values of D1. These rows are on the pending list with the other open rows.
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired, and D1 took 0, 1 and 2. The residual gain bench is out of CI (see Simulation settings and cost), and power-down current at ff is 63.9 uA against 10 uA, from the off-state leakage of minimum-length PMOS at 125 C spread over every block. Both are on the pending list with the other open rows.
+
+The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
+
+| block | active, tt (uA) | powered down, ff (uA) |
+|---|---|---|
+| sequencer | 47.2 | 8.27 |
+| delay line and replica | 183.3 | 17.49 |
+| sampler flops | 85.5 | 19.63 |
+| edge select | 37.1 | 4.60 |
+| bias and references | 73.0 | -0.18 |
+| stage 1 | 148.3 | 8.06 |
+| stage 2 | 201.6 | 6.03 |
+| total | 776.0 (1.397 mW) | 63.9 |
+
+The output path is co-simulated and draws no current in these figures.
 
 ## Pins
 
@@ -91,13 +109,23 @@ The design review of the plan and the tests or runs that cover each finding are 
 The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: both take the same D1 decisions, and the per-event steps of V1 differ by up to 0.06 unit at tt and about 0.07 at ff, against the 0.02 unit that the plan asks. The settings are therefore not shown converged to that tolerance, and the pending list says so.
 
 The whole converter has 2,038 transistors (scripts/device_count.py). A converter cycle at reltol 1e-3 costs 45 s of one core at tt with about five simulators on the machine (9.9 cycles at 8.48 taps, run of 2026-12-20) and about 85 s with twelve, against the plan's 30 s: the runs are memory-bound, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,030 time points, 600 of them in the four edges of the delay line (launch and return in P0 and P2).
+
+The CI run of commit ef396b7 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-20) took 51 minutes and about 365 core-minutes, counted from the simulators' CPU sampled every 30 s; up to 12 simulators ran at once and at least 3.6 GB stayed free. The run of commit 356ef4e, before the transfer bench waited for memory, took 62 minutes and about 410 core-minutes with up to 14 simulators and only 336 MB free. Both gave the same figures and verdict (SIGNOFF OPEN). A 2-core machine would need about three hours, over the 120-minute CI limit.
+
+| bench | work in CI | plan's budget (core-minutes) |
+|---|---|---|
+| transfer | 3 corners x 5 intervals x 30 cycles at reltol 1e-3, and a tap-delay run each | 285 |
+| wakeup | 3 corners x 51 cycles at reltol 3e-3 | 60 |
+| gain | not in CI (9 minutes a sample at reltol 1e-4) | 50 |
+| power, power-down | 10 cycles at tt, 8 cycles at each corner | 15 |
+| droop, leak, stability | short decks at each corner | 20 |
 ## Status
 
-This is the first landing: the whole converter as first-cut transistors, with every transistor row of the specification run by a bench at tt, ss and ff, except active power, which the specification gives at tt alone. Nothing is drawn yet, so rows that the specification judges on an extracted stage 1 are judged here on the schematic, and the configuration's model kind notes it.
+The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, droop, stability and stage 1 range rows are met at every corner where they apply. Nothing is drawn yet, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-Not built yet, and on the pending list: the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, the stage 1 layout, and the four planted faults. Open design items, also on the list: stage 1's wind-up at ss, a pattern-dependent movement of path B's edge, the tap-boundary case of the second review, power-down current at ff, the gain bench's failures to measure, and the simulation cost.
+Not met, and on the pending list: power-down current at ff, and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the stage 1 core's schematic and layout, the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the four planted faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 45 to 85 s of one core against 30 s, the FB sweep across tap 8 has not been run, and a flop that resolves late still leaves an unbounded P0 pulse.
 
-The design review's table says which findings were run and with what result (doc/design_review.rst).
+The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at every crossing.
 
 ## Repository
 
@@ -109,6 +137,6 @@ The design review's table says which findings were run and with what result (doc
 | benches/ | sign-off benches and their drivers; benches/review/ has the block benches of the design review |
 | lasmir/ | measurement and deck code of the benches |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | block interfaces, design review, design notes |
-| scripts/ | design-time runner and the difference-equation check of the recombination |
+| doc/ | block interfaces, design review, design notes, simulator settings, crossed corners |
+| scripts/ | design-time runner, the converter's convergence check, the crossed-corner runs and the difference-equation check of the recombination |
 | tests/ | unit tests of the measurements and drivers |
