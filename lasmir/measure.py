@@ -149,21 +149,6 @@ def average(time, wave, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def gain_error_pct(residual_times, residual_steps, unit_step, tap_delay):
-    """Residual gain against the unit: the slope of the stage 1 step over the FB delay, times one tap,
-    as a share of the unit step. Returns the error in percent, signed."""
-    residual_times = _vector(residual_times, "residual_times", 2)
-    residual_steps = _vector(residual_steps, "residual_steps", 2)
-    if residual_times.size != residual_steps.size:
-        raise MeasureError("residual_times and residual_steps differ in length")
-    if np.ptp(residual_times) <= 0:
-        raise MeasureError("the residual points need two different FB delays")
-    if not unit_step > 0 or not tap_delay > 0:
-        raise MeasureError("the unit step and the tap delay must be positive")
-    slope = np.polyfit(residual_times, residual_steps, 1)[0]
-    return float(100 * (slope * tap_delay / unit_step - 1))
-
-
 def d2_window_start(d2, first, length=24, searches=10, lag=3):
     """First window start, from first on, at which stage 2's decision before the window's first
     code equals the one after its last, so the D2 terms of the 24-code sum cancel. d2[j] is the

@@ -159,22 +159,6 @@ def test_average_of_a_pulse_train():
         measure.average(time, wave, 0.0, 5.0)
 
 
-def test_gain_error_sign_and_scale():
-    times = np.array([20e-12, 80e-12])
-    # 24 mV per 100 ps tap against a 24 mV unit: no error
-    steps = times / 100e-12 * 0.024
-    assert measure.gain_error_pct(times, steps, 0.024, 100e-12) == pytest.approx(0.0, abs=1e-9)
-    # a residual 1% strong reads +1%, a unit 1% strong reads about -1%
-    assert measure.gain_error_pct(times, 1.01 * steps, 0.024, 100e-12) == pytest.approx(1.0)
-    assert measure.gain_error_pct(times, steps, 1.01 * 0.024, 100e-12) == pytest.approx(-0.990, abs=1e-3)
-    # point order does not matter
-    assert measure.gain_error_pct(times[::-1], 1.01 * steps[::-1], 0.024, 100e-12) == pytest.approx(1.0)
-    with pytest.raises(MeasureError):
-        measure.gain_error_pct([50e-12, 50e-12], [0.01, 0.012], 0.024, 100e-12)
-    with pytest.raises(MeasureError):
-        measure.gain_error_pct(times, steps, 0.0, 100e-12)
-
-
 # WINDOW RULE
 def test_d2_window_start_finds_equal_ends():
     d2 = np.zeros(40, dtype=int)
