@@ -50,7 +50,7 @@ convergence: netlist rtl
 	$(PYTHON) scripts/convergence.py --corner tt --vdd 1.8 --temp 27 --out $(BUILD)/convergence
 	$(PYTHON) scripts/convergence.py --corner ff --vdd 1.98 --temp 125 --out $(BUILD)/convergence
 
-TAP_SWEEP := 7.9 7.95 8.0 8.05 8.2 8.4 8.6 8.8 9.0 9.05 9.1
+TAP_SWEEP := 7.6 7.7 7.8 7.9 8.2 8.5 8.7 8.75 8.8 9.1
 tap-sweep: netlist rtl
 	$(PYTHON) benches/transfer.py --corner tt --vdd 1.8 --temp 27 --intervals $(TAP_SWEEP) --out $(BUILD)/tap_sweep
 

@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A one-bit stage 1 accepts only 0 to 1 unit of effective residual; converged at tt the first circuit's residual at 8.48 taps was about 1.12 units and stage 1 wound up.
      - serious
      - Comparators L, M and H, D1 from -1 to 2, the P2 pair's B leg from tap 8 + D1.
-     - benches/transfer.py in the CI run of commit 356ef4e (reltol 1e-3, schematic): code error 0.025, 0.025 and 0.067 LSB and best-fit error 0.025, 0.017 and 0.058 LSB at tt, ss and ff, and V1 at most 0.86 unit beyond VT (project row stage1_range). Reaching ss also needed transmission gates in the edge select (doc/design_notes.md). The FB sweep across tap 8 (make tap-sweep) was not run.
+     - benches/transfer.py in the CI run of commit 356ef4e (reltol 1e-3, schematic): code error 0.025, 0.025 and 0.067 LSB and best-fit error 0.025, 0.017 and 0.058 LSB at tt, ss and ff, and V1 at most 0.86 unit beyond VT (project row stage1_range). Reaching ss also needed transmission gates in the edge select (doc/design_notes.md). FB swept over ten intervals from 7.6 to 9.1 tap delays at tt, across both code boundaries (doc/tap_sweep.md): every mean within 0.049 LSB of a line of slope 1 after one common offset, V1 within 0.99 unit beyond VT. Not swept at ss and ff.
    * - 17
      - With c negative, L is in ordinary use and stage 2's mean input reaches 0.9 unit at ff.
      - serious

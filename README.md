@@ -88,7 +88,7 @@ Longer runs stay out of CI and record their results:
 | target | what it runs | cost |
 |---|---|---|
 | `make convergence` | the converter deck at the benches' settings against reltol 1e-4 without bypass, at tt and ff (doc/convergence.md) | about an hour of one core |
-| `make tap-sweep` | the transfer bench at eleven intervals from 7.9 to 9.1 tap delays at tt | about five hours of one core |
+| `make tap-sweep` | the transfer bench at ten intervals from 7.6 to 9.1 tap delays at tt, across both code boundaries of a tap (doc/tap_sweep.md) | about five hours of one core |
 | `make crossed-corners` | each block's shortest bench at the crossings of the ranges (doc/crossed_corners.md) | about 15 minutes |
 | `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
 
@@ -123,7 +123,9 @@ The CI run of commit ef396b7 (`.ci/run` on a fresh clone beside a copy of shared
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, droop, stability and stage 1 range rows are met at every corner where they apply. Nothing is drawn yet, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-Not met, and on the pending list: power-down current at ff, and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the stage 1 core's schematic and layout, the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the four planted faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 45 to 85 s of one core against 30 s, the FB sweep across tap 8 has not been run, and a flop that resolves late still leaves an unbounded P0 pulse.
+Not met, and on the pending list: power-down current at ff, and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the stage 1 core's schematic and layout, the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the four planted faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 45 to 85 s of one core against 30 s, and a flop that resolves late still leaves an unbounded P0 pulse.
+
+FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md).
 
 The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at every crossing.
 
@@ -137,6 +139,6 @@ The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at 
 | benches/ | sign-off benches and their drivers; benches/review/ has the block benches of the design review |
 | lasmir/ | measurement and deck code of the benches |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | block interfaces, design review, design notes, simulator settings, crossed corners |
+| doc/ | block interfaces, design review, design notes, simulator settings, crossed corners, tap sweep |
 | scripts/ | design-time runner, the converter's convergence check, the crossed-corner runs and the difference-equation check of the recombination |
 | tests/ | unit tests of the measurements and drivers |
