@@ -8,7 +8,7 @@ import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from transfer import TREF, TSTART, converter_deck, read_measure, running_start, tap_delay_deck  # noqa: E402
+from transfer import TREF, TSTART, converter_deck, read_measure, running_start, tap_delay_deck, tap_delays  # noqa: E402
 from lasmir import deck, measure  # noqa: E402
 
 # Instances of the top level by block, matched on the whole instance name.
@@ -197,9 +197,7 @@ def main():
         text = before_end(text, options)
         log, seconds = run(text, folder)
         cpu += seconds
-        tap_delay = (read_measure(log, "t12") - read_measure(log, "t4")) / 8
-        if not 20e-12 < tap_delay < 500e-12:
-            raise measure.MeasureError(f"tap delay {tap_delay:.3e} s is not plausible")
+        tap_delay = tap_delays(log)[0]
         print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
         lines += [running_start(vdd), f".param fbdelay={FB_TAPS * tap_delay:.6e}"]
     else:

@@ -62,6 +62,14 @@ def tap_delay_deck(corner, vdd, temp):
     return converter_deck("Lasmir tap delay", corner, vdd, temp, body)
 
 
+def tap_delays(log):
+    """Tap delay and FBI's lead after T1 from the tap-delay run's log, in seconds."""
+    tap_delay = (read_measure(log, "t12") - read_measure(log, "t4")) / 8
+    if not 20e-12 < tap_delay < 500e-12:
+        raise measure.MeasureError(f"tap delay {tap_delay:.3e} s is not plausible")
+    return tap_delay, read_measure(log, "fbi") - read_measure(log, "t1")
+
+
 def interval_deck(corner, vdd, temp, fbdelay, cycles, skew=0.0):
     probes = " ".join(f"v({node})" for node in NODES)
     body = "\n".join([
@@ -96,8 +104,8 @@ def read_record(folder, vdd, cycles):
     wave = {node: data[:, 2 * index + 1] for index, node in enumerate(NODES)}
     starts = TSTART + np.arange(cycles) * TREF
 
-    def at(node, offset, first=0):
-        return measure.sample(time, wave[node], starts[first:] + offset)
+    def at(node, offset):
+        return measure.sample(time, wave[node], starts + offset)
 
     levels = np.column_stack([at(bit, AT_CODE) for bit in BITS])
     selects = np.column_stack([measure.logic_levels(at(node, AT_D1), vdd) for node in SELECTS])
@@ -224,10 +232,7 @@ def main():
     # TAP DELAY
     folder = out / "tap_delay"
     log = deck.finish(deck.start(tap_delay_deck(corner, vdd, temp), folder), folder)
-    tap_delay = (read_measure(log, "t12") - read_measure(log, "t4")) / 8
-    if not 20e-12 < tap_delay < 500e-12:
-        raise measure.MeasureError(f"tap delay {tap_delay:.3e} s is not plausible")
-    fbi_after_t1 = read_measure(log, "fbi") - read_measure(log, "t1")
+    tap_delay, fbi_after_t1 = tap_delays(log)
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # FIVE INTERVALS

@@ -76,7 +76,7 @@ def main():
     # TAP DELAY
     folder = out / "tap_delay"
     log = deck.finish(deck.start(transfer.tap_delay_deck(corner, vdd, temp), folder), folder)
-    tap_delay = (transfer.read_measure(log, "t12") - transfer.read_measure(log, "t4")) / 8
+    tap_delay = transfer.tap_delays(log)[0]
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
     # WAKE-UP RECORD

@@ -179,8 +179,9 @@ def d2_end_correction(d2, start, length=24, lag=3, weight=4):
 
 def stage1_steps(v1_after, v1_next, d1):
     """Unit and constant charge of stage 1 from its per-cycle V1 steps. v1_after follows the
-    residual event (P0), v1_next is V1 before the next one, and d1 the units removed in between. The removal step is fitted as -(constant + d1 * unit); returns (unit, constant),
-    in the volts of the inputs."""
+    residual event (P0), v1_next is V1 before the next one, and d1 the units removed in between.
+    The removal step is fitted as -(constant + d1 * unit); returns (unit, constant), in the volts
+    of the inputs."""
     v1_after = _vector(v1_after, "v1_after", 2)
     v1_next = _vector(v1_next, "v1_next", 2)
     d1 = _vector(d1, "d1", 2)

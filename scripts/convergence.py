@@ -46,7 +46,7 @@ def main():
 
     folder = out / "tap_delay"
     log = deck.finish(deck.start(transfer.tap_delay_deck(args.corner, args.vdd, args.temp), folder), folder)
-    tap_delay = (transfer.read_measure(log, "t12") - transfer.read_measure(log, "t4")) / 8
+    tap_delay = transfer.tap_delays(log)[0]
 
     bench = transfer.interval_deck(args.corner, args.vdd, args.temp, args.interval * tap_delay, args.cycles + 0.9)
     options = re.search(r"(?m)^\.options .*$", bench)
