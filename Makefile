@@ -2,6 +2,8 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
@@ -13,7 +15,8 @@ all: netlist rtl
 # NETLISTS
 netlist: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# A cell's netlist carries copies of the cells below it, so every schematic and symbol is a prerequisite.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x \
 	    -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
@@ -35,7 +38,7 @@ test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: netlist rtl
+signoff: netlist rtl $(LAYOUT_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
@@ -65,8 +68,22 @@ gain: netlist
 	$(PYTHON) scripts/spice_run.py benches/gain.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/gain/$(CORNER)
 	SIGNOFF_DIR=$(BUILD)/gain/$(CORNER) SIGNOFF_VDD=$(VDD) $(PYTHON) benches/gain_post.py
 
+# LAYOUT
+# Magic draws the stage 1 core from its netlist, and signoff runs DRC, LVS and extraction.
+LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_GDS)
+	signoff run signoff/lasmir_stage1.toml --only drc,lvs,pex
+
+$(LAYOUT_GDS): layout/stage1_core.tcl $(BUILD)/xschem/stage1_core.spice
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1_core.tcl < /dev/null > $(BUILD)/layout/stage1_core.log 2>&1
+	@test -s $@ || { echo "magic drew no $@"; grep -i -A2 error $(BUILD)/layout/stage1_core.log; exit 1; }
+
 # NOT BUILT YET
-layout model-fft datasheet:
+model-fft datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -27,6 +27,7 @@ MODES = {
 }
 SETTLE_CYCLES = 2    # left out of the average
 FB_TAPS = 8.48       # FB interval of the power run, in tap delays of the corner
+SOLVER = ".options sparse"
 REFERENCE_OPTIONS = ".options reltol=1e-4 bypass=0"
 SUM_TOLERANCE = (1e-2, 1e-9)   # share of the total, and amperes
 COSIM_NOTE = "# the output path is co-simulated (d_cosim) and draws no supply current; no figure here holds it"
@@ -208,7 +209,9 @@ def main():
     start, stop = TSTART + SETTLE_CYCLES * TREF, TSTART + cycles * TREF
     text = converter_deck(f"Lasmir {args.mode} by block", corner, vdd, temp, "\n".join(lines))
     text, instances = split_supplies(text)
-    body = options + state_lines(mode["enable"], vdd, start, stop) + measure_lines(instances, start, stop)
+    # With every block on its own supply probe, KLU's operating point ends true gmin stepping at a
+    # non-solution (pin drivers near mid-rail, the wake count cleared); Sparse 1.3 solves it.
+    body = [SOLVER] + options + state_lines(mode["enable"], vdd, start, stop) + measure_lines(instances, start, stop)
     body += [".save v(xdut.en) v(xdut.hold)", f".tran 50p {stop:.6e} 0 200p"]
     text = before_end(text, body)
     log, seconds = run(text, out / args.mode)

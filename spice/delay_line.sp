@@ -1,9 +1,10 @@
 * FLOP INPUT LOAD
 * A tap sees only the input inverters of sa_flop, so this load copies them with the latch pair gate.
+* Like the flop's, its PMOS are hvt, because DB sits high while powered down.
 .subckt delay_line_flop_load D DB VDD VSS
-XM1 DI D VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1 DI D VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 XM2 DI D VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM3 DBI DB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3 DBI DB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 XM4 DBI DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5 VSS DI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM6 VSS DBI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,6 +33,10 @@ CwL L VSS 1f
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 + TB15 TB16 P8 P9 VDD VSS
 
+* The PMOS that sit off while powered down are hvt. Those of FB1, FBI, P8 and P9 are 1.4 times
+* as wide, which keeps the standard device's drive at tt, and LIN's copies the delay unit's
+* second inverter, so that unit 1 sees a tap's edge.
+
 * INPUT GATE
 XMI1 LINB EN I1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMI2 I1 REF I2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -41,7 +46,7 @@ XMI5 LINB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2
 XMI6 I3 REF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMI7 I3 LREF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMI8 LINB L2 I3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMI9 LIN LINB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMI9 LIN LINB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMI10 LIN LINB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * FB GATE AND CLOCK BUFFER
@@ -49,11 +54,11 @@ XMF1 FBB FB F1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=
 XMF2 F1 EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF3 FBB FB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF4 FBB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF5 FB1 FBB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5 FB1 FBB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMF6 FB1 FBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF7 FB2 FB1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMF8 FB2 FB1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMF9 FBI FB2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMF9 FBI FB2 VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=7.0 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=4 m=4
 XMF10 FBI FB2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=4 m=4
 
 * LINE
@@ -133,10 +138,10 @@ XRG7 R7 VDD VSS delay_line_gate_load
 * T8 and T9 reach pump 2's PFD through two inverters. Every other tap, the line input and
 * the replica nodes carry a copy of the first one, so no unit is slower than the rest.
 XP8 T8 P8N VDD VSS delay_line_pfd_load
-XP8B P8 P8N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP8B P8 P8N VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 XP8C P8 P8N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP9 T9 P9N VDD VSS delay_line_pfd_load
-XP9B P9 P9N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP9B P9 P9N VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 XP9C P9 P9N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CwP8 P8 VSS 3f
 CwP9 P9 VSS 3f

@@ -1,28 +1,30 @@
 * Lasmir sequencer
 
 * GATES
-* Minimum devices; the sequencer only has to meet the 6.1 ns phase grid.
-.subckt seq_inv a y vdd vss wn=0.42 wp=0.84
+* Minimum devices; the sequencer only has to meet the 6.1 ns phase grid. The PMOS of the
+* inverters and NAND gates are hvt, 1.4 times as wide for the standard device's drive at tt,
+* since half of them sit off while powered down. The NOR's series pair leaks little as it is.
+.subckt seq_inv a y vdd vss wn=0.42 wp=1.18
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 cw y vss 1f
 .ends
 
-.subckt seq_nand2 a b y vdd vss wn=0.64 wp=0.84
+.subckt seq_nand2 a b y vdd vss wn=0.64 wp=1.18
 xmn1 y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmn2 mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 cw y vss 1f
 .ends
 
-.subckt seq_nand3 a b c y vdd vss wn=0.84 wp=0.84
+.subckt seq_nand3 a b c y vdd vss wn=0.84 wp=1.18
 xmn1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xmn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xmp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp2 y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp3 y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 cw y vss 1f
 .ends
 
@@ -62,10 +64,10 @@ xt4 s1f s1 ckb cki vdd vss seq_tg
 
 * enable and input gates
 xen0 ENABLE enb0 VDD VSS seq_inv
-xen1 enb0 EN VDD VSS seq_inv wn=0.84 wp=1.68
-xen2 EN ENB VDD VSS seq_inv wn=0.84 wp=1.68
+xen1 enb0 EN VDD VSS seq_inv wn=0.84 wp=2.35
+xen2 EN ENB VDD VSS seq_inv wn=0.84 wp=2.35
 xck0 CLK4 EN ckn VDD VSS seq_nand2
-xck1 ckn ck VDD VSS seq_inv wn=0.84 wp=1.68
+xck1 ckn ck VDD VSS seq_inv wn=0.84 wp=2.35
 xrf0 REF EN refn VDD VSS seq_nand2
 xrf1 refn refg VDD VSS seq_inv
 
@@ -84,30 +86,33 @@ xr2i r2 r2b VDD VSS seq_inv
 * launch window and unit mode
 xlr0 s2 lrefi VDD VSS seq_inv
 xlr1 lrefi lrefb VDD VSS seq_inv
-xlr2 lrefb LREF VDD VSS seq_inv wn=0.84 wp=1.68
+xlr2 lrefb LREF VDD VSS seq_inv wn=0.84 wp=2.35
 xsp0 s2 selp2b VDD VSS seq_inv
-xsp1 selp2b SELP2 VDD VSS seq_inv wn=0.84 wp=1.68
+xsp1 selp2b SELP2 VDD VSS seq_inv wn=0.84 wp=2.35
 xc20 s2b cmp2i VDD VSS seq_inv
-xc21 cmp2i CMP2 VDD VSS seq_inv wn=0.84 wp=1.68
+xc21 cmp2i CMP2 VDD VSS seq_inv wn=0.84 wp=2.35
 
 * P1: comparator 1
 xp10 r1 r2b p1n VDD VSS seq_nand2
-xp11 p1n CMP1 VDD VSS seq_inv wn=0.84 wp=1.68
+xp11 p1n CMP1 VDD VSS seq_inv wn=0.84 wp=2.35
 
 * P2: transfer, PFD 2, second launch, output clock
 xp20 r1 r2 p2n VDD VSS seq_nand2
 xp21 p2n p2 VDD VSS seq_inv
-xrs2 p2 RST2 VDD VSS seq_inv wn=0.84 wp=1.68
+xrs2 p2 RST2 VDD VSS seq_inv wn=0.84 wp=2.35
 xl20 r1 r2 s1 l2n VDD VSS seq_nand3
-xl21 l2n L2 VDD VSS seq_inv wn=0.84 wp=1.68
+xl21 l2n L2 VDD VSS seq_inv wn=0.84 wp=2.35
 xoc0 r1 r2 s1 ocn VDD VSS seq_nand3
-xoc1 ocn OCLK VDD VSS seq_inv wn=0.84 wp=1.68
+xoc1 ocn OCLK VDD VSS seq_inv wn=0.84 wp=2.35
 
 * P3 up to CLK4's falling edge: flop reset and Cs sampling
+* FRST also holds the sampler flops reset while powered down, so that no edge select gate
+* is left open by a flop state from before.
 xp30 r1b r2 s2 p3n VDD VSS seq_nand3
 xp31 p3n p3 VDD VSS seq_inv
-xfr0 p3 frstb VDD VSS seq_inv
-xfr1 frstb FRST VDD VSS seq_inv wn=0.84 wp=1.68
+xfr0 p3n EN frst0 VDD VSS seq_nand2
+xfr1 frst0 frstb VDD VSS seq_inv
+xfr2 frstb FRST VDD VSS seq_inv wn=0.84 wp=2.35
 
 * SAMP and XFER share CLK4's rising edge at 18.3 ns, so each is gated by the other's complement.
 xxf0 p2 sampb xfn VDD VSS seq_nand2
@@ -119,8 +124,8 @@ xsa1 san sampi VDD VSS seq_inv
 xsa2 sampi sampb VDD VSS seq_inv
 xsa3 sampb SAMP VDD VSS seq_inv
 
-* PFD 1 reset in P1 and P3
-xrs1 p1n p3n RST1 VDD VSS seq_nand2 wn=1.28 wp=1.68
+* PFD 1 reset in P1 and P3, and while powered down
+xrs1 p1n p3n EN RST1 VDD VSS seq_nand3 wn=1.68 wp=2.35
 
 * WAKE COUNTER
 * Ripple count of OCLK edges. Bit 4 ends HOLD and stops the count by gating its clock.
@@ -135,6 +140,6 @@ xwb3 w3b w2b ENB w3 VDD VSS seq_dffr
 xwi3 w3 w3b VDD VSS seq_inv
 xwb4 w4b w3b ENB w4 VDD VSS seq_dffr
 xwi4 w4 w4b VDD VSS seq_inv
-xho0 w4 HOLD VDD VSS seq_inv wn=0.84 wp=1.68
+xho0 w4 HOLD VDD VSS seq_inv wn=0.84 wp=2.35
 
 .ends

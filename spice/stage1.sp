@@ -1,9 +1,10 @@
 * Lasmir stage 1
 
 .subckt stage1_nor2 A B Y VDD VSS
-* The stacked PMOS are four times the NMOS width, so the select rises about as fast as it falls.
-XM1 YP A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XM2 Y B YP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The stacked PMOS are hvt, to leak little while powered down, and 5.6 times the NMOS width, so the
+* select rises about as fast as it falls.
+XM1 YP A VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+XM2 Y B YP VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 XM3 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CwYP YP VSS 1f
@@ -11,23 +12,14 @@ CwYP YP VSS 1f
 
 .subckt stage1 A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS
 
-* PHASE DETECTOR AND PUMP
-* The pump dumps into V1F, the follower's copy of V1, so its cascode nodes keep
-* their level when the current is steered and share no charge with C1.
-XPFD A B RST1 SWAP UP UPB DN DNB VDD VSS pfd
-XCP UP UPB DN DNB V1 V1F IBP VDD VSS charge_pump
-
-* INTEGRATOR
-XC1 V1 VSS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 MF=2 m=2
+* CORE
+* Detector, pump, C1 and comparators L, M and H are drawn as one cell. The pump
+* dumps into V1F, the follower's copy of V1, so its cascode nodes keep their
+* level when the current is steered and share no charge with C1.
+XCORE A B RST1 SWAP CMP1 IBP VREF VREFL VREFH V1 V1F L LB M MB H HB VDD VSS stage1_core
 
 * FOLLOWER
 XFOL V1 V1F IBF VDD VSS ota_follower
-
-* COMPARATORS
-* L at VREF - VT, M at VREF, H at VREF + VT
-XCMPL CMP1 V1 VREFL L LB VDD VSS comparator
-XCMPM CMP1 V1 VREF M MB VDD VSS comparator
-XCMPH CMP1 V1 VREFH H HB VDD VSS comparator
 
 * D1 DECODE
 * One-hot select of the P2 B leg, tap 8 + D1 with D1 from -1 to 2. M decides first, so a
@@ -40,7 +32,7 @@ XSEL7 M L SEL7 VDD VSS stage1_nor2
 * HOLD SWITCH
 * Long and narrow: when open, both devices see a reverse gate bias and add
 * only junction leakage to C1.
-XM1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 XM2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3 V1 HOLD VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 V1 HOLDB VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,10 +41,6 @@ XM4 V1 HOLDB VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as
 CwV1 V1 VSS 4f
 CwV1F V1F VSS 3f
 CwHOLDB HOLDB VSS 1f
-CwUP UP VSS 1f
-CwUPB UPB VSS 1f
-CwDN DN VSS 1f
-CwDNB DNB VSS 1f
 CwL L VSS 2f
 CwLB LB VSS 2f
 CwM M VSS 2f

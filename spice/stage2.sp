@@ -5,7 +5,8 @@
 * PHASE COMPLEMENTS
 XM1 XFERB XFER VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 XFERB XFER VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM3 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HOLD is high while powered down, so HOLDB's PMOS is hvt, 1.4 times as wide.
+XM3 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XM4 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SAMPLING CAPACITOR

@@ -86,12 +86,12 @@ T {copy of M5, 10 uA out} 2640 -260 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 -700 0 0 {name=Cw13 value=10f}
 C {devices/lab_pin.sym} 2600 -730 0 1 {name=l105 lab=IB5}
 C {devices/lab_pin.sym} 2600 -670 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -300 0 0 {name=M11 L=0.15 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l41 lab=RTOP}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l44 lab=VDD}
-T {W 4u: Ron below 0.5% of R} 840 -260 0 0 0.2 0.2 {}
+T {hvt 5.6u: Ron below 0.5% of R, low leakage} 840 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=R1 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l45 lab=RTOP}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l46 lab=VREFH}
@@ -176,3 +176,41 @@ C {devices/lab_pin.sym} 2600 -870 0 1 {name=l118 lab=VSS}
 C {devices/capa.sym} 2800 -900 0 0 {name=Cw15 value=10f}
 C {devices/lab_pin.sym} 2800 -930 0 1 {name=l119 lab=VREFL}
 C {devices/lab_pin.sym} 2800 -870 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1200 0 0 {name=MC0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1230 0 1 {name=l121 lab=IBIAS}
+C {devices/lab_pin.sym} 180 -1200 0 0 {name=l122 lab=ENB}
+C {devices/lab_pin.sym} 220 -1170 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 220 -1200 0 1 {name=l124 lab=VSS}
+T {clamps the pin while powered down: no mirror takes IBIAS then} 240 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MC1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1230 0 1 {name=l125 lab=IB1}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=l126 lab=ENB}
+C {devices/lab_pin.sym} 620 -1170 0 1 {name=l127 lab=NG}
+C {devices/lab_pin.sym} 620 -1200 0 1 {name=l128 lab=VSS}
+T {returns IB1 to NG, held at VSS while powered down} 640 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MC2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1230 0 1 {name=l129 lab=IB2}
+C {devices/lab_pin.sym} 980 -1200 0 0 {name=l130 lab=ENB}
+C {devices/lab_pin.sym} 1020 -1170 0 1 {name=l131 lab=NG}
+C {devices/lab_pin.sym} 1020 -1200 0 1 {name=l132 lab=VSS}
+T {returns IB2 to NG, held at VSS while powered down} 1040 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1200 0 0 {name=MC3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -1230 0 1 {name=l133 lab=IB3}
+C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l134 lab=ENB}
+C {devices/lab_pin.sym} 1420 -1170 0 1 {name=l135 lab=NG}
+C {devices/lab_pin.sym} 1420 -1200 0 1 {name=l136 lab=VSS}
+T {returns IB3 to NG, held at VSS while powered down} 1440 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1200 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1230 0 1 {name=l137 lab=IB4}
+C {devices/lab_pin.sym} 1780 -1200 0 0 {name=l138 lab=ENB}
+C {devices/lab_pin.sym} 1820 -1170 0 1 {name=l139 lab=NG}
+C {devices/lab_pin.sym} 1820 -1200 0 1 {name=l140 lab=VSS}
+T {returns IB4 to NG, held at VSS while powered down} 1840 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -1200 0 0 {name=MC5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1230 0 1 {name=l141 lab=IB5}
+C {devices/lab_pin.sym} 2180 -1200 0 0 {name=l142 lab=ENB}
+C {devices/lab_pin.sym} 2220 -1170 0 1 {name=l143 lab=NG}
+C {devices/lab_pin.sym} 2220 -1200 0 1 {name=l144 lab=VSS}
+T {returns IB5 to NG, held at VSS while powered down} 2240 -1160 0 0 0.2 0.2 {}
+T {W 1u: 20 mV at IBIAS's 10 uA, off at VGS = 0 when active} 200 -1080 0 0 0.2 0.2 {}
+T {MC1 to MC5 return to NG, not VSS, and are reverse-biased when active. Returned to VSS they left the whole converter's operating point unsolved} 200 -1040 0 0 0.2 0.2 {}

@@ -4,184 +4,177 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=UP}
-C {devices/ipin.sym} -200 -140 0 0 {name=p2 lab=UPB}
-C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=DN}
-C {devices/ipin.sym} -200 -220 0 0 {name=p4 lab=DNB}
-C {devices/iopin.sym} -200 -260 0 0 {name=p5 lab=OUT}
-C {devices/iopin.sym} -200 -300 0 0 {name=p6 lab=DUMP}
-C {devices/iopin.sym} -200 -340 0 0 {name=p7 lab=IB}
-C {devices/iopin.sym} -200 -380 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -200 -420 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -130 0 1 {name=l1 lab=IB}
-C {devices/lab_pin.sym} 200 -70 0 1 {name=l2 lab=NB}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l3 lab=VSS}
-T {35 kohm: 0.35 V for sink cascodes} 240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -130 0 1 {name=l4 lab=NB}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l5 lab=IB}
-C {devices/lab_pin.sym} 560 -70 0 1 {name=l6 lab=NX}
-C {devices/lab_pin.sym} 560 -100 0 1 {name=l7 lab=VSS}
-T {sixth of M4: same density} 580 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=M2 L=2.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l8 lab=NX}
-C {devices/lab_pin.sym} 860 -100 0 0 {name=l9 lab=NB}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 900 -100 0 1 {name=l11 lab=VSS}
-T {sixth of M3: 10 uA diode} 920 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -100 0 0 {name=M3 L=2.5 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -130 0 1 {name=l12 lab=NS}
-C {devices/lab_pin.sym} 1200 -100 0 0 {name=l13 lab=NB}
-C {devices/lab_pin.sym} 1240 -70 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 1240 -100 0 1 {name=l15 lab=VSS}
-T {60 um2 at gm/Id 8: mismatch} 1260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -100 0 0 {name=M4 L=0.5 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -130 0 1 {name=l16 lab=SN}
-C {devices/lab_pin.sym} 1540 -100 0 0 {name=l17 lab=IB}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l18 lab=NS}
-C {devices/lab_pin.sym} 1580 -100 0 1 {name=l19 lab=VSS}
-T {W 6u: low Vdsat, small drain} 1600 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -130 0 1 {name=l20 lab=OUT}
-C {devices/lab_pin.sym} 1880 -100 0 0 {name=l21 lab=DN}
-C {devices/lab_pin.sym} 1920 -70 0 1 {name=l22 lab=SN}
-C {devices/lab_pin.sym} 1920 -100 0 1 {name=l23 lab=VSS}
-T {W 2u: low drop, small node} 1940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -320 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -350 0 1 {name=l24 lab=DUMP}
-C {devices/lab_pin.sym} 180 -320 0 0 {name=l25 lab=DNB}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l26 lab=SN}
-C {devices/lab_pin.sym} 220 -320 0 1 {name=l27 lab=VSS}
-T {matches M5} 240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -320 0 0 {name=M7 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -350 0 1 {name=l28 lab=NM1}
-C {devices/lab_pin.sym} 520 -320 0 0 {name=l29 lab=NB}
-C {devices/lab_pin.sym} 560 -290 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 560 -320 0 1 {name=l31 lab=VSS}
-T {stack of three: 1/6 of M3} 580 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -320 0 0 {name=M8 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -350 0 1 {name=l32 lab=NM2}
-C {devices/lab_pin.sym} 860 -320 0 0 {name=l33 lab=NB}
-C {devices/lab_pin.sym} 900 -290 0 1 {name=l34 lab=NM1}
-C {devices/lab_pin.sym} 900 -320 0 1 {name=l35 lab=VSS}
-T {stack of three: 1/6 of M3} 920 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -320 0 0 {name=M9 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -350 0 1 {name=l36 lab=NM}
-C {devices/lab_pin.sym} 1200 -320 0 0 {name=l37 lab=NB}
-C {devices/lab_pin.sym} 1240 -290 0 1 {name=l38 lab=NM2}
-C {devices/lab_pin.sym} 1240 -320 0 1 {name=l39 lab=VSS}
-T {stack of three: 1/6 of M3} 1260 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -320 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -350 0 1 {name=l40 lab=PC}
-C {devices/lab_pin.sym} 1540 -320 0 0 {name=l41 lab=IB}
-C {devices/lab_pin.sym} 1580 -290 0 1 {name=l42 lab=NM}
-C {devices/lab_pin.sym} 1580 -320 0 1 {name=l43 lab=VSS}
-T {copies M1: stack sees the Vds of M3} 1600 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -320 0 0 {name=R2 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 -350 0 1 {name=l44 lab=PB}
-C {devices/lab_pin.sym} 1900 -290 0 1 {name=l45 lab=PC}
-C {devices/lab_pin.sym} 1880 -320 0 0 {name=l46 lab=VSS}
-T {29 kohm: 0.29 V for source cascodes} 1940 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -540 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -510 0 1 {name=l47 lab=PB}
-C {devices/lab_pin.sym} 180 -540 0 0 {name=l48 lab=PC}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l49 lab=PX}
-C {devices/lab_pin.sym} 220 -540 0 1 {name=l50 lab=VDD}
-T {sixth of M15} 240 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -540 0 0 {name=M12 L=3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 560 -510 0 1 {name=l51 lab=PX1}
-C {devices/lab_pin.sym} 520 -540 0 0 {name=l52 lab=PB}
-C {devices/lab_pin.sym} 560 -570 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 560 -540 0 1 {name=l54 lab=VDD}
-T {stack of two: 1/6 of M14} 580 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -540 0 0 {name=M13 L=3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 -510 0 1 {name=l55 lab=PX}
-C {devices/lab_pin.sym} 860 -540 0 0 {name=l56 lab=PB}
-C {devices/lab_pin.sym} 900 -570 0 1 {name=l57 lab=PX1}
-C {devices/lab_pin.sym} 900 -540 0 1 {name=l58 lab=VDD}
-T {stack of two: 1/6 of M14} 920 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -540 0 0 {name=M14 L=3 W=94.2 nf=6 mult=1 ad=13.659 as=18.212 pd=95.94 ps=127.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -510 0 1 {name=l59 lab=PS}
-C {devices/lab_pin.sym} 1200 -540 0 0 {name=l60 lab=PB}
-C {devices/lab_pin.sym} 1240 -570 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 1240 -540 0 1 {name=l62 lab=VDD}
-T {283 um2 at gm/Id 7: mismatch} 1260 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -540 0 0 {name=M15 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -510 0 1 {name=l63 lab=SP}
-C {devices/lab_pin.sym} 1540 -540 0 0 {name=l64 lab=PC}
-C {devices/lab_pin.sym} 1580 -570 0 1 {name=l65 lab=PS}
-C {devices/lab_pin.sym} 1580 -540 0 1 {name=l66 lab=VDD}
-T {W 24u: low Vdsat, shared drain} 1600 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -540 0 0 {name=M16 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -510 0 1 {name=l67 lab=OUT}
-C {devices/lab_pin.sym} 1880 -540 0 0 {name=l68 lab=UPB}
-C {devices/lab_pin.sym} 1920 -570 0 1 {name=l69 lab=SP}
-C {devices/lab_pin.sym} 1920 -540 0 1 {name=l70 lab=VDD}
-T {lvt: fully on at ss} 1940 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -760 0 0 {name=M17 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -730 0 1 {name=l71 lab=DUMP}
-C {devices/lab_pin.sym} 180 -760 0 0 {name=l72 lab=UP}
-C {devices/lab_pin.sym} 220 -790 0 1 {name=l73 lab=SP}
-C {devices/lab_pin.sym} 220 -760 0 1 {name=l74 lab=VDD}
-T {matches M16} 240 -720 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 400 0 0 {name=Cw1 value=3f}
-C {devices/lab_pin.sym} 200 370 0 1 {name=l75 lab=IB}
-C {devices/lab_pin.sym} 200 430 0 1 {name=l76 lab=VSS}
-C {devices/capa.sym} 320 400 0 0 {name=Cw2 value=3f}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l77 lab=NB}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l78 lab=VSS}
-C {devices/capa.sym} 440 400 0 0 {name=Cw3 value=1f}
-C {devices/lab_pin.sym} 440 370 0 1 {name=l79 lab=NX}
-C {devices/lab_pin.sym} 440 430 0 1 {name=l80 lab=VSS}
-C {devices/capa.sym} 560 400 0 0 {name=Cw4 value=1f}
-C {devices/lab_pin.sym} 560 370 0 1 {name=l81 lab=NS}
-C {devices/lab_pin.sym} 560 430 0 1 {name=l82 lab=VSS}
-C {devices/capa.sym} 680 400 0 0 {name=Cw5 value=1f}
-C {devices/lab_pin.sym} 680 370 0 1 {name=l83 lab=SN}
-C {devices/lab_pin.sym} 680 430 0 1 {name=l84 lab=VSS}
-C {devices/capa.sym} 800 400 0 0 {name=Cw6 value=3f}
-C {devices/lab_pin.sym} 800 370 0 1 {name=l85 lab=OUT}
-C {devices/lab_pin.sym} 800 430 0 1 {name=l86 lab=VSS}
-C {devices/capa.sym} 920 400 0 0 {name=Cw7 value=2f}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l87 lab=DN}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l88 lab=VSS}
-C {devices/capa.sym} 1040 400 0 0 {name=Cw8 value=3f}
-C {devices/lab_pin.sym} 1040 370 0 1 {name=l89 lab=DUMP}
-C {devices/lab_pin.sym} 1040 430 0 1 {name=l90 lab=VSS}
-C {devices/capa.sym} 1160 400 0 0 {name=Cw9 value=2f}
-C {devices/lab_pin.sym} 1160 370 0 1 {name=l91 lab=DNB}
-C {devices/lab_pin.sym} 1160 430 0 1 {name=l92 lab=VSS}
-C {devices/capa.sym} 1280 400 0 0 {name=Cw10 value=1f}
-C {devices/lab_pin.sym} 1280 370 0 1 {name=l93 lab=NM1}
-C {devices/lab_pin.sym} 1280 430 0 1 {name=l94 lab=VSS}
-C {devices/capa.sym} 1400 400 0 0 {name=Cw11 value=1f}
-C {devices/lab_pin.sym} 1400 370 0 1 {name=l95 lab=NM2}
-C {devices/lab_pin.sym} 1400 430 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 1520 400 0 0 {name=Cw12 value=1f}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l97 lab=NM}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 200 540 0 0 {name=Cw13 value=1f}
-C {devices/lab_pin.sym} 200 510 0 1 {name=l99 lab=PC}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l100 lab=VSS}
-C {devices/capa.sym} 320 540 0 0 {name=Cw14 value=4f}
-C {devices/lab_pin.sym} 320 510 0 1 {name=l101 lab=PB}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l102 lab=VSS}
-C {devices/capa.sym} 440 540 0 0 {name=Cw15 value=1f}
-C {devices/lab_pin.sym} 440 510 0 1 {name=l103 lab=PX}
-C {devices/lab_pin.sym} 440 570 0 1 {name=l104 lab=VSS}
-C {devices/capa.sym} 560 540 0 0 {name=Cw16 value=1f}
-C {devices/lab_pin.sym} 560 510 0 1 {name=l105 lab=PX1}
-C {devices/lab_pin.sym} 560 570 0 1 {name=l106 lab=VSS}
-C {devices/capa.sym} 680 540 0 0 {name=Cw17 value=1f}
-C {devices/lab_pin.sym} 680 510 0 1 {name=l107 lab=PS}
-C {devices/lab_pin.sym} 680 570 0 1 {name=l108 lab=VSS}
-C {devices/capa.sym} 800 540 0 0 {name=Cw18 value=1f}
-C {devices/lab_pin.sym} 800 510 0 1 {name=l109 lab=SP}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l110 lab=VSS}
-C {devices/capa.sym} 920 540 0 0 {name=Cw19 value=2f}
-C {devices/lab_pin.sym} 920 510 0 1 {name=l111 lab=UPB}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l112 lab=VSS}
-C {devices/capa.sym} 1040 540 0 0 {name=Cw20 value=2f}
-C {devices/lab_pin.sym} 1040 510 0 1 {name=l113 lab=UP}
-C {devices/lab_pin.sym} 1040 570 0 1 {name=l114 lab=VSS}
+N -40 200 40 200 {lab=IB}
+N 40 200 120 200 {lab=IB}
+N 120 200 120 230 {lab=IB}
+N 40 380 80 380 {lab=IB}
+N 40 200 40 380 {lab=IB}
+N 120 290 120 320 {lab=NB}
+N 120 320 120 340 {lab=NB}
+N 120 340 120 350 {lab=NB}
+N 120 320 200 320 {lab=NB}
+N 200 320 200 430 {lab=NB}
+N 200 430 200 480 {lab=NB}
+N 160 480 200 480 {lab=NB}
+N 120 410 120 430 {lab=NX}
+N 120 430 120 450 {lab=NX}
+N 120 510 120 560 {lab=VSS}
+N 420 510 420 560 {lab=VSS}
+N 420 410 420 430 {lab=NM1}
+N 420 430 420 450 {lab=NM1}
+N 420 310 420 330 {lab=NM2}
+N 420 330 420 350 {lab=NM2}
+N 420 210 420 230 {lab=NM}
+N 420 230 420 250 {lab=NM}
+N 200 430 360 430 {lab=NB}
+N 360 280 360 380 {lab=NB}
+N 360 380 360 430 {lab=NB}
+N 360 430 360 480 {lab=NB}
+N 360 280 380 280 {lab=NB}
+N 360 380 380 380 {lab=NB}
+N 360 480 380 480 {lab=NB}
+N 120 200 340 200 {lab=IB}
+N 340 180 340 200 {lab=IB}
+N 340 180 380 180 {lab=IB}
+N 420 120 420 135 {lab=PC}
+N 420 135 420 140 {lab=PC}
+N 420 140 420 150 {lab=PC}
+N 420 135 500 135 {lab=PC}
+N 500 -100 500 0 {lab=PC}
+N 500 0 500 135 {lab=PC}
+N 500 -100 720 -100 {lab=PC}
+N 460 0 500 0 {lab=PC}
+N 420 30 420 45 {lab=PB}
+N 420 45 420 50 {lab=PB}
+N 420 50 420 60 {lab=PB}
+N 340 45 420 45 {lab=PB}
+N 340 -200 340 -100 {lab=PB}
+N 340 -100 340 45 {lab=PB}
+N 340 -200 380 -200 {lab=PB}
+N 340 -100 380 -100 {lab=PB}
+N 420 -70 420 -50 {lab=PX}
+N 420 -50 420 -30 {lab=PX}
+N 420 -170 420 -150 {lab=PX1}
+N 420 -150 420 -130 {lab=PX1}
+N 420 -280 420 -230 {lab=VDD}
+N 760 -280 760 -230 {lab=VDD}
+N 760 -170 760 -150 {lab=PS}
+N 760 -150 760 -130 {lab=PS}
+N 760 -70 760 -40 {lab=SP}
+N 700 -40 700 0 {lab=SP}
+N 700 -40 760 -40 {lab=SP}
+N 760 -40 800 -40 {lab=SP}
+N 800 -40 900 -40 {lab=SP}
+N 900 -40 900 0 {lab=SP}
+N 700 60 700 130 {lab=OUT}
+N 700 130 700 200 {lab=OUT}
+N 620 130 700 130 {lab=OUT}
+N 900 60 900 130 {lab=DUMP}
+N 900 130 900 200 {lab=DUMP}
+N 900 130 980 130 {lab=DUMP}
+N 700 260 700 290 {lab=SN}
+N 700 290 760 290 {lab=SN}
+N 760 290 800 290 {lab=SN}
+N 800 290 900 290 {lab=SN}
+N 900 260 900 290 {lab=SN}
+N 760 290 760 350 {lab=SN}
+N 760 410 760 430 {lab=NS}
+N 760 430 760 450 {lab=NS}
+N 760 510 760 560 {lab=VSS}
+N 680 -200 720 -200 {lab=PB}
+N 680 480 720 480 {lab=NB}
+N 680 380 720 380 {lab=IB}
+N 620 30 660 30 {lab=UPB}
+N 820 30 860 30 {lab=UP}
+N 620 230 660 230 {lab=DN}
+N 820 230 860 230 {lab=DNB}
+N -40 -280 420 -280 {lab=VDD}
+N 420 -280 760 -280 {lab=VDD}
+N -40 560 120 560 {lab=VSS}
+N 120 560 420 560 {lab=VSS}
+N 420 560 760 560 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 260 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 260 0 0 {name=l1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 380 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 380 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 140 480 0 1 {name=M2 L=2.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 480 0 0 {name=l3 lab=VSS}
+C {devices/iopin.sym} -40 200 0 1 {name=p4 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=M7 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 480 0 1 {name=l5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 380 0 0 {name=M8 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 380 0 1 {name=l6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=M9 L=2.5 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 280 0 1 {name=l7 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 90 0 0 {name=R2 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 90 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 1 {name=M11 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M13 L=3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l11 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M12 L=3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -200 0 0 {name=M14 L=3 W=94.2 nf=6 mult=1 ad=13.659 as=18.212 pd=95.94 ps=127.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 760 -200 0 1 {name=l13 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -100 0 0 {name=M15 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 760 -100 0 1 {name=l14 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 30 0 0 {name=M16 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l15 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 30 0 0 {name=M17 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 680 230 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l17 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 230 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 740 380 0 0 {name=M4 L=0.5 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 380 0 1 {name=l19 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 740 480 0 0 {name=M3 L=2.5 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 480 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l21 lab=PB}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l22 lab=NB}
+C {devices/lab_pin.sym} 680 380 0 0 {name=l23 lab=IB}
+C {devices/iopin.sym} 620 130 0 1 {name=p24 lab=OUT}
+C {devices/iopin.sym} 980 130 0 0 {name=p25 lab=DUMP}
+C {devices/ipin.sym} 620 30 0 0 {name=p26 lab=UPB}
+C {devices/ipin.sym} 820 30 0 0 {name=p27 lab=UP}
+C {devices/ipin.sym} 620 230 0 0 {name=p28 lab=DN}
+C {devices/ipin.sym} 820 230 0 0 {name=p29 lab=DNB}
+C {devices/lab_wire.sym} 120 340 0 0 {name=l30 lab=NB}
+C {devices/lab_wire.sym} 120 430 0 0 {name=l31 lab=NX}
+C {devices/lab_wire.sym} 420 430 0 0 {name=l32 lab=NM1}
+C {devices/lab_wire.sym} 420 330 0 0 {name=l33 lab=NM2}
+C {devices/lab_wire.sym} 420 230 0 0 {name=l34 lab=NM}
+C {devices/lab_wire.sym} 420 140 0 0 {name=l35 lab=PC}
+C {devices/lab_wire.sym} 420 50 0 0 {name=l36 lab=PB}
+C {devices/lab_wire.sym} 420 -50 0 0 {name=l37 lab=PX}
+C {devices/lab_wire.sym} 420 -150 0 0 {name=l38 lab=PX1}
+C {devices/lab_wire.sym} 760 -150 0 0 {name=l39 lab=PS}
+C {devices/lab_wire.sym} 800 -40 0 0 {name=l40 lab=SP}
+C {devices/lab_wire.sym} 800 290 0 0 {name=l41 lab=SN}
+C {devices/lab_wire.sym} 760 430 0 0 {name=l42 lab=NS}
+C {devices/iopin.sym} -40 -280 0 1 {name=p43 lab=VDD}
+C {devices/iopin.sym} -40 560 0 1 {name=p44 lab=VSS}
+T {35 kohm: 0.35 V for sink cascodes} 160 270 0 0 0.2 0.2 {}
+T {sixth of M4: same density} 140 390 0 0 0.2 0.2 {}
+T {sixth of M3: 10 uA diode} 180 490 0 0 0.2 0.2 {}
+T {stack of three: 1/6 of M3} 440 490 0 0 0.2 0.2 {}
+T {stack of three: 1/6 of M3} 440 390 0 0 0.2 0.2 {}
+T {stack of three: 1/6 of M3} 440 290 0 0 0.2 0.2 {}
+T {copies M1: stack sees the Vds of M3} 440 190 0 0 0.2 0.2 {}
+T {29 kohm: 0.29 V for source cascodes} 460 100 0 0 0.2 0.2 {}
+T {sixth of M15} 480 10 0 0 0.2 0.2 {}
+T {stack of two: 1/6 of M14} 440 -90 0 0 0.2 0.2 {}
+T {stack of two: 1/6 of M14} 440 -190 0 0 0.2 0.2 {}
+T {283 um2 at gm/Id 7: mismatch} 780 -190 0 0 0.2 0.2 {}
+T {W 24u: low Vdsat, shared drain} 780 -90 0 0 0.2 0.2 {}
+T {lvt: fully on at ss} 720 40 0 0 0.2 0.2 {}
+T {matches M16} 920 40 0 0 0.2 0.2 {}
+T {W 2u: low drop, small node} 720 240 0 0 0.2 0.2 {}
+T {matches M5} 920 240 0 0 0.2 0.2 {}
+T {W 6u: low Vdsat, small drain} 780 390 0 0 0.2 0.2 {}
+T {60 um2 at gm/Id 8: mismatch} 780 490 0 0 0.2 0.2 {}
+T {BIAS INPUT} -20 -240 0 0 0.25 0.25 {}
+T {CASCODE BIAS} 300 -240 0 0 0.25 0.25 {}
+T {PUMP} 640 -240 0 0 0.25 0.25 {}

@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 840 230 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 840 200 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l8 lab=IN}
 T {W 0.84u: Td near 100 ps loaded} 920 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 200 0 0 {name=M3 L=0.15 W=2.8 nf=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l10 lab=OUT}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l12 lab=OUTB}
-T {Wp 2x Wn: equal rise and fall} 1340 180 0 0 0.2 0.2 {}
+T {hvt 2.8u: low leakage, Td of the standard 1.68u at tt and ss} 1340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 200 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 1680 230 0 1 {name=l14 lab=VSS}

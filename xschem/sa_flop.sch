@@ -12,24 +12,24 @@ C {devices/opin.sym} 140 -220 0 0 {name=p5 lab=Q}
 C {devices/opin.sym} 140 -180 0 0 {name=p6 lab=QB}
 C {devices/iopin.sym} 40 -140 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} 40 -100 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 200 0 0 {name=M1 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l2 lab=DI}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l4 lab=D}
-T {input inverter: taps cross high} 500 180 0 0 0.2 0.2 {}
+T {hvt 1.18u: taps cross high, low leakage} 500 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 1 {name=l5 lab=DI}
 C {devices/lab_pin.sym} 840 230 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 840 200 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l8 lab=D}
 T {input inverter: small tap load} 920 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 200 0 0 {name=M3 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l10 lab=DBI}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l12 lab=DB}
-T {input inverter: taps cross high} 1340 180 0 0 0.2 0.2 {}
+T {hvt 1.18u: taps cross high, low leakage} 1340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 170 0 1 {name=l13 lab=DBI}
 C {devices/lab_pin.sym} 1680 230 0 1 {name=l14 lab=VSS}
@@ -114,12 +114,12 @@ C {devices/lab_pin.sym} 2100 630 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 2100 600 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 2060 600 0 0 {name=l68 lab=CLK}
 T {late clock: ends the input window} 2180 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 600 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 600 0 0 {name=M38 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 570 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 2520 630 0 1 {name=l70 lab=CLKL}
 C {devices/lab_pin.sym} 2520 600 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l72 lab=CLKA}
-T {late clock: ends the input window} 2600 580 0 0 0.2 0.2 {}
+T {hvt 1.18u: late clock, ends the input window} 2600 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l73 lab=CLKL}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l74 lab=VSS}
@@ -138,24 +138,24 @@ C {devices/lab_pin.sym} 1260 830 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l84 lab=CLKL}
 T {grounds the latch after the window} 1340 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 800 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1660 800 0 0 {name=M16 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 770 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 1680 830 0 1 {name=l86 lab=RSTB}
 C {devices/lab_pin.sym} 1680 800 0 1 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 1640 800 0 0 {name=l88 lab=RST}
-T {reset inverter, both latches} 1760 780 0 0 0.2 0.2 {}
+T {hvt 1.18u: reset inverter, RST high while powered down} 1760 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 800 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 770 0 1 {name=l89 lab=RSTB}
 C {devices/lab_pin.sym} 2100 830 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2100 800 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2060 800 0 0 {name=l92 lab=RST}
 T {reset inverter, both latches} 2180 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 800 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 800 0 0 {name=M18 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 770 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l94 lab=S1}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l96 lab=O1}
-T {Wp = Wn: trips low, ignores the dip} 2600 780 0 0 0.2 0.2 {}
+T {hvt 1.18u: trips low, ignores the dip} 2600 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l97 lab=S1}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l98 lab=VSS}
@@ -174,18 +174,18 @@ C {devices/lab_pin.sym} 1260 1030 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1260 1000 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l108 lab=QBN}
 T {lockout of the other side} 1340 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1000 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1660 1000 0 0 {name=M22 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 970 0 1 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 1680 1030 0 1 {name=l110 lab=QN}
 C {devices/lab_pin.sym} 1680 1000 0 1 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 1640 1000 0 0 {name=l112 lab=RSTB}
-T {reset, overpowers the keeper} 1760 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1000 0 0 {name=M23 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hvt 1.18u: reset, overpowers the keeper} 1760 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2080 1000 0 0 {name=M23 L=0.15 W=2.35 nf=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 970 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 2100 1030 0 1 {name=l114 lab=Q}
 C {devices/lab_pin.sym} 2100 1000 0 1 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 2060 1000 0 0 {name=l116 lab=QN}
-T {W 1.68u: drives the select route} 2180 980 0 0 0.2 0.2 {}
+T {hvt 2.35u: drives the select route} 2180 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1000 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 970 0 1 {name=l117 lab=Q}
 C {devices/lab_pin.sym} 2520 1030 0 1 {name=l118 lab=VSS}
@@ -204,12 +204,12 @@ C {devices/lab_pin.sym} 840 1230 0 1 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 840 1200 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 800 1200 0 0 {name=l128 lab=Q}
 T {L 0.5u: weak keeper} 920 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1200 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 1200 0 0 {name=M27 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1170 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 1260 1230 0 1 {name=l130 lab=S2}
 C {devices/lab_pin.sym} 1260 1200 0 1 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l132 lab=O2}
-T {Wp = Wn: trips low, ignores the dip} 1340 1180 0 0 0.2 0.2 {}
+T {hvt 1.18u: trips low, ignores the dip} 1340 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1200 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1170 0 1 {name=l133 lab=S2}
 C {devices/lab_pin.sym} 1680 1230 0 1 {name=l134 lab=VSS}
@@ -228,18 +228,18 @@ C {devices/lab_pin.sym} 2520 1230 0 1 {name=l142 lab=VSS}
 C {devices/lab_pin.sym} 2520 1200 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 2480 1200 0 0 {name=l144 lab=QN}
 T {lockout of the other side} 2600 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1400 0 0 {name=M31 L=0.15 W=1.18 nf=1 mult=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 420 1430 0 1 {name=l146 lab=QBN}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l148 lab=RSTB}
-T {reset, overpowers the keeper} 500 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1400 0 0 {name=M32 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hvt 1.18u: reset, overpowers the keeper} 500 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 820 1400 0 0 {name=M32 L=0.15 W=2.35 nf=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 1370 0 1 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 840 1430 0 1 {name=l150 lab=QB}
 C {devices/lab_pin.sym} 840 1400 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l152 lab=QBN}
-T {W 1.68u: drives the select route} 920 1380 0 0 0.2 0.2 {}
+T {hvt 2.35u: drives the select route} 920 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1400 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1370 0 1 {name=l153 lab=QB}
 C {devices/lab_pin.sym} 1260 1430 0 1 {name=l154 lab=VSS}

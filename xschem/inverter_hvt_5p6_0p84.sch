@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -10 20 0 {lab=OUT}
+N 20 0 20 10 {lab=OUT}
+N 20 0 80 0 {lab=OUT}
+N -40 -40 -20 -40 {lab=IN}
+N -40 -40 -40 0 {lab=IN}
+N -40 0 -40 40 {lab=IN}
+N -40 40 -20 40 {lab=IN}
+N -100 0 -40 0 {lab=IN}
+N 20 -100 20 -70 {lab=VDD}
+N 20 -40 50 -40 {lab=VDD}
+N 50 -100 50 -40 {lab=VDD}
+N -100 -100 20 -100 {lab=VDD}
+N 20 -100 50 -100 {lab=VDD}
+N 20 70 20 100 {lab=VSS}
+N 20 40 50 40 {lab=VSS}
+N 50 40 50 100 {lab=VSS}
+N -100 100 20 100 {lab=VSS}
+N 20 100 50 100 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -40 0 0 {name=M1 L=0.15 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} -100 0 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 80 0 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -100 -100 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -100 100 0 0 {name=p4 lab=VSS}
+T {hvt at 1.4 times W 4u: fast rise, low leakage} 40 -30 0 0 0.2 0.2 {}
+T {W 0.84u: slow fall} 40 50 0 0 0.2 0.2 {}

@@ -81,7 +81,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40   # whole converter on transistors: static 
 make test                              # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` defaults to tt, 1.8 V and 27 C and writes build/sim/CORNER_VDDV_TEMPC/summary.txt. It refuses an unknown corner, a supply outside 1.62 to 1.98 V and a temperature outside -40 to 125 C before it simulates anything. `make layout`, `make model-fft` and `make datasheet` are not built yet and say so.
+`make sim` defaults to tt, 1.8 V and 27 C and writes build/sim/CORNER_VDDV_TEMPC/summary.txt. It refuses an unknown corner, a supply outside 1.62 to 1.98 V and a temperature outside -40 to 125 C before it simulates anything. `make layout` draws the stage 1 core with Magic (build/layout/stage1_core.gds) and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. `make model-fft` and `make datasheet` are not built yet and say so.
 
 Longer runs stay out of CI and record their results:
 
@@ -92,7 +92,7 @@ Longer runs stay out of CI and record their results:
 | `make crossed-corners` | each block's shortest bench at the crossings of the ranges (doc/crossed_corners.md) | about 15 minutes |
 | `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
 
-The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
+The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification, and `signoff run signoff/lasmir_stage1.toml` the drawn stage 1 core on its own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
 ## Design
 
@@ -101,6 +101,8 @@ The blocks, their ports and the conversion-cycle timing are in doc/blocks.md. Le
 Stage 1 has three comparators on V1: M at VREF, H at VREF + VT and L at VREF - VT, with VT taken from the VREF string (46 mV at 1.8 V, 2.7 units at tt). D1 runs from -1 to 2 and is decoded once, M first, into four one-hot selects that choose the P2 pair's B leg from tap 7, 8, 9 or 10 and also enter the output path, so a bubble is read the same way by both. A one-bit stage 1 accepted only 0 to 1 unit of effective residual and wound up wherever the constant charges pushed the residual out of that range; the effective residual now has an offset c of 0.3 to 0.7 unit and a range of 0 to 2 units.
 
 Three changes to the plan came out of the circuit. Stage 2's bipolar unit pump makes a two-unit step between its decisions, so D2 is weighed by 4 in the recombination, not 2, and the coarse code and D1 wait two captures for the D2 that carries their error (doc/design_notes.md, Recombination). Pump 2 dumps into a follower of VREF rather than into VREF itself. The edge select's shared nodes are driven through transmission gates, because NMOS passes could not restore them high at ss, 1.62 V, -40 C and the P2 pair never fired there.
+
+The stage 1 core (detector, pump, C1 and comparators L, M and H) is one xschem cell, xschem/stage1_core, whose detector and comparator are drawn from gate cells. layout/stage1_core.tcl draws it with the kit's Magic device generators, and doc/layout.md has the floorplan, the matching order and the checks. The layout is DRC and LVS clean, but its extracted detector leaves an offset of about 0.8 unit and misfires at ss, so the converter benches still run the schematic core.
 
 The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept; they are maintained as schematics.
 
@@ -133,12 +135,13 @@ The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at 
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells |
+| xschem/ | leaf cells and the gate cells of the detector and comparator |
+| layout/ | Magic script of the stage 1 core |
 | spice/ | levels above the leaf cells |
 | rtl/ | output path |
 | benches/ | sign-off benches and their drivers; benches/review/ has the block benches of the design review |
 | lasmir/ | measurement and deck code of the benches |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | block interfaces, design review, design notes, simulator settings, crossed corners, tap sweep |
+| signoff/ | configurations of the converter and of the drawn stage 1 core, the copies of the locked limits, and the pending list |
+| doc/ | block interfaces, design review, design notes, simulator settings, layout, crossed corners, tap sweep |
 | scripts/ | design-time runner, the converter's convergence check, the crossed-corner runs and the difference-equation check of the recombination |
-| tests/ | unit tests of the measurements and drivers |
+| tests/ | unit tests of the measurements and drivers, and the planted faults (tests/faults/) |

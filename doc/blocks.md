@@ -41,16 +41,29 @@ SAMP and XFER are made non-overlapping by the sequencer. Nothing switches betwee
 | pfd | A B RST SWAP UP UPB DN DNB VDD VSS | tri-state PFD with a reset delay of 0.3 to 0.5 Td; A's flop drives UP and B's drives DN while SWAP is low, and the two are exchanged while SWAP is high; RST high holds both flops reset |
 | charge_pump | UP UPB DN DNB OUT DUMP IB VDD VSS | cascoded source and sink of 60 uA, always on; UP high steers the source to OUT, else to DUMP; DN high steers the sink to OUT, else to DUMP; IB takes 10 uA from the bias into the cell's NMOS diode |
 | comparator | CLK INP INN OUT OUTB VDD VSS | StrongARM and SR latch; at CLK's rising edge OUT goes high if INP > INN; the result holds until the next rising edge |
+| inverter_0p5_0p42 | IN OUT VDD VSS | inverter of the comparator's output stage, PMOS W 0.5, NMOS W 0.42 |
+| nor2_hvt_1p4_0p42 | A B Y VDD VSS | NOR of the comparator's latch, with A on the PMOS at VDD (hvt PMOS W 1.4) |
+| detector_flop | CLK RST R Q Y VDD VSS | one flop of the phase detector: X precharged while RST and R are low, Y falls on CLK, Q drives the swap gates |
+| nor2_3_0p42 | A B Y VDD VSS | the detector's reset NOR of Y1 and Y2 |
+| transmission_gate_1_2 | X Y EN ENB VDD VSS | the detector's swap gates and its matched always-on pass gates |
+| inverter_3_1p5, inverter_0p84_0p42, inverter_hvt_2p8_1, inverter_hvt_2p8_2, inverter_hvt_4p2_1p5, inverter_hvt_5p6_0p84 | IN OUT VDD VSS | the detector's inverters, named by PMOS and NMOS width; hvt where the PMOS sits off while powered down |
 | ota_follower | IN OUT IB VDD VSS | five-transistor OTA in unity gain; IB takes 10 uA |
 | ota_folded | INP INN OUT IB VDD VSS | folded-cascode OTA, 80 uA in all; IB takes 10 uA |
 | bias | IBIAS EN ENB VREF VREFL VREFH IB1 IB2 IB3 IB4 IB5 VDD VSS | IBIAS: 10 uA from the bench into an NMOS diode; IB1 to IB5 each source 10 uA into a consumer's NMOS diode; VREF = VDD/2 and VREFH, VREFL = VREF +- VT from one res_high_po string with MIM decoupling; with EN low every branch is off |
+| stage1_core | A B RST1 SWAP CMP1 IBP VREF VREFL VREFH V1 V1F L LB M MB H HB VDD VSS | stage 1's detector, pump, C1 and comparators L, M and H, drawn in layout as one cell (see below) |
+
+### Stage 1 core
+
+The stage 1 core is the part of stage 1 that is drawn as one layout cell, and its schematic is the one that the layout is checked against. It contains the pfd (XPFD), the charge_pump (XCP) with OUT on V1 and DUMP on V1F, C1 (XC1) and comparators L, M and H (XCMPL, XCMPM, XCMPH) with INP on V1 and INN on VREFL, VREF and VREFH. C1 is two cap_mim_m3_1 units of 7.75 by 7.75 um (m = 2, 0.25 pF), top plate on V1.
+
+UP, UPB, DN and DNB stay inside the core. The nets that leave it are its ports: the detector's inputs, CMP1, the pump's bias IBP and the three references come in, and V1, V1F and the comparator outputs L, LB, M, MB, H and HB go to the follower, the hold switch and the D1 decode in stage1. The core carries no wire loads of its own, so stage1 keeps the loads of V1, V1F and the comparator outputs.
 
 ## Levels above (SPICE)
 
 | block | ports | content |
 |---|---|---|
 | delay_line | REF LREF L2 FB EN RIN RO FBI T1 ... T24 TB1 ... TB16 P8 P9 VDD VSS | P8 and P9 are T8 and T9 buffered for pump 2's PFD (every tap and replica node carries a copy of the buffer's first inverter), input gate (line input = EN and (REF and LREF or L2)), 24 delay units, FB gate and buffer (FBI = buffered FB and EN, clocks the 16 flops), the 8-unit replica from RIN to RO loaded like the line, the 16 sampler flops are outside |
-| stage1 | A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS | pfd, charge_pump (OUT = V1, DUMP = V1F), C1 = 0.25 pF from V1 to VSS, ota_follower (IN = V1, OUT = V1F), comparators L, M and H (INP = V1, INN = VREFL, VREF, VREFH), the D1 decoder, hold switch from V1 to VREF |
+| stage1 | A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS | stage1_core, ota_follower (IN = V1, OUT = V1F), the D1 decoder, hold switch from V1 to VREF |
 | stage2 | V1F P8 P9 RST2 SAMP XFER CMP2 HOLD VREF IBP IBO IBD V2 D2 D2B VDD VSS | Cs = 0.125 pF from a switched top plate to VREF (to V1F in SAMP, to the summing node in XFER), ota_folded with Cf = 0.25 pF, pfd 2 on P8 and P9, charge_pump 2 into the summing node with its DUMP on an ota_follower of VREF (bias from IBD), comparator 2 (INP = V2, INN = VREF), hold switch across Cf |
 | sequencer | ENABLE CLK4 REF EN ENB LREF L2 SELP2 RST1 RST2 FRST CMP1 CMP2 SAMP XFER OCLK HOLD VDD VSS | the table above, static CMOS |
 | lasmir_tdc | VDD VSS REF FB CLK4 ENABLE IBIAS DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID | the whole converter |

@@ -1,6 +1,6 @@
 # Simulator settings of the converter benches
 
-The converter's state lives on C1, where a unit is about 17 mV at tt, and ngspice holds a node to reltol times its voltage. Every whole-converter bench therefore states its settings, and this note keeps one run of the converter deck at those settings against a reference of the same deck at reltol 1e-4 without bypass. The output path's XSPICE devices force trtol to 1 in every run.
+The converter's state lives on C1, where a unit is about 17 mV at tt, and ngspice holds a node to reltol times its voltage. Every whole-converter bench therefore states its settings, and this note keeps runs of the converter deck at those settings against a reference of the same deck at reltol 1e-4 without bypass. The output path's XSPICE devices force trtol to 1 in every run.
 
 | bench | settings |
 |---|---|
@@ -10,16 +10,23 @@ The converter's state lives on C1, where a unit is about 17 mV at tt, and ngspic
 
 ## Converter deck against the reference
 
-`make convergence` runs scripts/convergence.py: the interval deck of the transfer bench at 8.48 tap delays for 6.9 cycles, once at the bench settings and once at the reference, with the tap delay measured first. The step of V1 - VREF across the residual event (P0) is read from 0.5 ns before REF to 5.8 ns after it, and the removal step from there to 0.5 ns before the next REF. Run of 2026-12-20 on the schematic, with the machine fully loaded.
+The deck is the transfer bench's interval deck at 8.48 tap delays, 6.9 cycles, with FB placed from the tap delay measured in the same run (`make convergence` runs scripts/convergence.py). The step of V1 - VREF across the residual event (P0) is read from 0.5 ns before REF to 5.8 ns after it, and the removal step (P2) from there to 0.5 ns before the next REF. The runs below were made on 2026-12-20 on the schematic of commit 06197cb, with the same deck text at each setting and only the `.options` line changed. Every run took the same D1 decisions (1 in all six cycles). Units are the transfer bench's measured units of the CI run of commit 356ef4e, 17.4 mV at tt and 15.8 mV at ff.
 
-| corner | D1, bench and reference | P0 step difference (mV) | removal step difference (mV) | largest, in units | CPU a cycle, bench / reference |
+| corner | settings | largest P0 difference | largest P2 difference | largest, in units | CPU a cycle |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1 1 2 1 1 1 in both | 1.06 -0.56 -0.39 -0.01 -0.45 -0.58 | 0.51 0.00 0.14 -0.21 -0.64 | 0.062 | 85.6 s / 301.5 s |
-| ff, 1.98 V, 125 C | 1 1 1 1 1 1 in both | -0.81 -0.57 -0.59 -0.80 -0.41 -1.11 | -0.26 -0.48 -0.06 -0.35 -0.73 | about 0.07 | 87.0 s / 311.4 s |
+| tt, 1.8 V, 27 C | reltol 1e-3, bypass (the benches) | 1.16 mV | 0.97 mV | 0.067 | 41 s |
+| tt | reltol 5e-4, bypass | 0.30 mV | 0.61 mV | 0.035 | 57 s |
+| tt | reltol 3e-4, bypass | 0.15 mV | 0.26 mV | 0.015 | 69 s |
+| tt | reference | | | | 142 s |
+| ff, 1.98 V, 125 C | reltol 1e-3, bypass (the benches) | 1.32 mV | 0.70 mV | 0.084 | 79 s |
+| ff | reltol 3e-4, bypass | 0.25 mV | 0.42 mV | 0.027 | 120 s |
+| ff | reference | | | | 246 s |
 
-The units are the transfer bench's measured unit, 17.1 mV at tt (the reference run's own fit from its D1 = 1 and 2 events gave 16.8 mV); the ff unit is taken as the tt unit scaled by the tap delay, 13.7 mV. Both runs take the same decisions, but the steps differ by up to 0.06 to 0.08 unit, against the 0.02 unit that the plan asks. At ff the residual step of the bench runs 0.4 to 1.1 mV below the reference's in every cycle, which acts as a shift of the offset c by about -0.05 unit and drops out of both transfer figures, since they remove one common offset. The transfer figure itself was not run at the reference settings (five intervals of 38 cycles cost about 16 hours of one core there). The settings are therefore not shown converged to the plan's tolerance, and the pending list carries it.
+The CPU times depend strongly on the machine's load, because the runs are limited by memory bandwidth: the tt runs shared the machine with three to five other simulators, the ff runs with seven to ten. Ratios within one corner are the fair comparison.
 
-The CPU times above were taken with twelve simulators on the eight cores. A run of the same deck with about five simulators on the machine took 45 s a cycle (9.9 cycles at 8.48 taps, 446 s of analysis), and the first circuit's reltol 1e-3 run was quoted at 64 s a cycle, so the cost depends strongly on the load.
+At the benches' settings the per-event steps differ from the reference by up to 0.08 unit, against the 0.02 unit that the plan asks, and the residual step is low by 0.6 to 1.3 mV in every cycle at both corners, which acts as a small shift of the offset c and drops out of both transfer figures. Reltol 3e-4 meets 0.02 unit at tt and misses it at ff (0.027), at 1.5 to 1.7 times the cost of 1e-3. Moving the transfer bench there would add about 30 minutes to CI, so the benches stay at 1e-3 until a cheaper circuit pays for the tighter setting, and the pending list carries the gap. The transfer figure itself was not run at the reference settings (five intervals of 30 cycles cost about 6 hours of one core there, per corner).
+
+An earlier comparison in this note used a reference recorded before the edge select's transmission gates were added. Against the new reference the old one differs by 3 mV in every P0 step, so its figures were dropped.
 
 ## Wake-up
 

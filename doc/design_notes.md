@@ -79,3 +79,62 @@ Each design failure met while building Lasmir, with its cause and its fix.
 ## Recombination
 
 - The plan's recombination Y = coarse + D1 - 2(D2 - D2') cancels stage 1's error only for a stage 2 that removes units alone. With the bipolar unit pump (plus or minus one unit, a two-unit step between decisions) and Cs/Cf = 1/2, stage 2's decision estimates stage 1's error as 2 - 4 D2. Fix: the output path weighs D2 by 4 (STAGE2_WEIGHT in rtl/lasmir_out.sv) and aligns coarse and D1 two captures behind D2, which the sequencer's timing sets (D2 is decided at 21.35 ns and captured at the next 12.2 ns). The difference-equation run of scripts/mash_alignment.py (in-band stimulus at 8.48 taps, Td = 180 ps) gives 0.076 ps rms over 400 kHz with the weight 2 and 0.032 ps with 4, and over 100 kHz 0.0063 ps against 0.0007 ps. Two captures of alignment gave the lowest figure of the three tried.
+
+## Power-down
+
+- Power-down current at ff, 1.98 V, 125 C was 63.9 uA against the specification's 10 uA: flops 19.6, delay line 17.5, sequencer 8.3, stage 1 8.1, stage 2 6.0 and edge select 4.6 uA. Cause: a minimum-length pfet_01v8 leaks 206 nA per micrometre there, about a thousand times an nfet_01v8 of the same length, and every static gate whose output ENABLE low leaves low has such a PMOS off across the supply. The bias lines IB1 to IB5 also floated near 0.4 V on the 80 nA that each lvt mirror output leaks, and the consumers' mirrors copied it.
+- Fix: each PMOS that sits off while powered down is a pfet_01v8_hvt 1.4 times as wide. It leaks 0.96 nA per micrometre and has the standard device's drive at tt, 11% less at ss and ff. In the delay unit only the second inverter's PMOS sits off, and at 2.8 um it keeps the tap delay at tt and ss. The sequencer's inverters and NAND gates are hvt throughout. FRST and RST1 are also asserted while ENABLE is low, so the sampler flops and PFD 1 are reset and no edge select gate is left open by an old flop state. IBIAS is clamped to VSS, which also ends the pin's rise to 38 V, and IB1 to IB5 are clamped to the reference gate NG, which M3 holds at VSS.
+- Clamps from IB1 to IB5 straight to VSS, even 20 um long, left the whole converter's operating point unsolved, as in the first attempt: true gmin stepping ended at a point with every pin driver near mid-rail and 0.77 A in VDD, and the transient that followed cleared the wake count, so the power bench failed its state check. Returned to NG, which sits near 0.7 V while converting, the clamps are reverse-biased then, and the power run's operating point converges by dynamic gmin stepping. The power-down run still ends its gmin stepping at such a point. A run one change earlier (RST1 not yet asserted), whose operating point converged, read 10.6 uA against 10.5 uA, so the figure does not hang on it.
+- With LIN's driver at 2.35 um, like the other drivers, unit 1 came out 4.3 ps slower than the rest at tt (benches/review/edge_sweep.py, spread of the 16 units 5.0 ps). LIN's driver now copies the delay unit's second inverter at 2.8 um, and the spread is 1.6 ps at tt and 1.1 ps at ss, against 1.5 ps at ss before. The transfer and wake-up runs in the table below were made before this change.
+- The sequencer's outputs come 0.07 to 0.18 ns later at ss, 1.62 V, -40 C (benches/review/sequencer.sp), and FRST falls 1.56 ns before REF there, against 1.69 ns.
+- The hvt drivers on path B (FBD, RIN) are 11% weaker at ss than the devices they replace, and the effective residual offset c at ss rose from 0.54 to 0.59 unit to 0.60 to 0.73 unit, above the plan's 0.7 at 1.5 taps. Not fixed yet: wider FBD and RIN drivers would restore it.
+- Since FRST and RST1 are asserted while powered down, the power bench's operating point at tt ended true gmin stepping at a point with the pin drivers near mid-rail, the wake count cleared and the bench failed its state check (HOLD high throughout). The transfer and wake-up runs, whose blocks share one supply, converge by dynamic gmin stepping. Fix: the power and power-down benches solve with Sparse 1.3 instead of KLU, with which dynamic gmin stepping converges and HOLD stays low (792 uA at tt in a run of the bench's deck).
+- The PFDs of stage 1 and stage 2, the four comparators' latches, the D1 decoder and the HOLD inverters still held 10.1 uA of the 10.5 uA. Fix: the same change there. The detector's output drivers, its flops' Q drivers and the reset driver take hvt PMOS at 1.4 times the width (gate cells inverter_hvt_*), as do the comparator's NOR latch, the decoder's NOR gates and the HOLD inverter. Power-down at ff then reads 1.27 uA (`signoff sim` powerdown run of 2026-12-20): sequencer 0.19, delay line 0.07, flops 0.08, edge select 0.03, bias 0.22, stage 1 0.20 and stage 2 0.49 uA.
+
+Off-state leakage at ff, 1.98 V, 125 C (gate at source, 1.98 V across, nA per micrometre of width; a stack is two devices of that length in series):
+
+| device | L 0.15 | longer | stack of two at L 0.15 |
+|---|---|---|---|
+| nfet_01v8 | 0.22 | 0.045 at L 0.5 | 0.055 |
+| nfet_01v8_lvt | 1.9 | 0.15 at L 0.75 | |
+| pfet_01v8 | 206 | 12.4 at L 0.18, 1.2 at L 0.2, 0.016 at L 0.5 | 7.2 |
+| pfet_01v8_hvt | 0.96 | 0.016 at L 0.5 | 0.083 |
+| pfet_01v8_lvt | 980 at L 0.35 | 206 at L 0.5, 14 at L 1.5, 4.8 at L 2, 2.7 at L 3 | |
+
+Supply current by block on the schematic (benches/block_current.py), before and after. The runs after are `signoff sim` runs of 2026-12-20, the power-down one at ff, 1.98 V, 125 C and the active one at tt, 1.8 V, 27 C converting at 8.48 tap delays. The stage 1 figures after include the redrawn stage 1 core.
+
+| block | powered down, ff (uA), before | after | active, tt (uA), before | after |
+|---|---|---|---|---|
+| sequencer | 8.27 | 0.20 | 47.2 | 50.6 |
+| delay line and replica | 17.49 | 0.07 | 183.3 | 198.3 |
+| sampler flops | 19.63 | 0.10 | 85.5 | 91.1 |
+| edge select | 4.60 | 0.04 | 37.1 | 37.4 |
+| bias and references | -0.18 | -0.05 | 73.0 | 73.1 |
+| stage 1 | 8.06 | 5.41 | 148.3 | 139.8 |
+| stage 2 | 6.03 | 4.73 | 201.6 | 197.9 |
+| total | 63.9 | 10.5, then 1.27 with stage 1 and stage 2 changed as well | 776.0 (1.397 mW) | 788.1 (1.419 mW) |
+
+The negative bias figures come from VREF, which floats while powered down and still drifts on its decoupling capacitors during the record.
+
+Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and after, on the schematic. The figures before are from the CI runs of commits 356ef4e and ef396b7, those after from `signoff sim` runs of 2026-12-20 (tap delay at tt from the power run, at ff from the wake-up run).
+
+| figure | before | after |
+|---|---|---|
+| tap delay, tt / ss / ff | 108.9 / 162.2 / 87.5 ps | 106.7 / 163.2 / 94.7 ps |
+| error after one common offset at ss (code_error_lsb) | 0.025 LSB | 0.067 LSB |
+| best-fit error at ss (inl_lsb) | 0.017 LSB | 0.025 LSB |
+| V1 beyond VT at ss (v1_overrange_units) | 0.61 unit | 0.76 unit |
+| wake-up at ff, ENABLE to first valid code | 619.4 ns | 619.5 ns |
+
+## Stage 1 core schematics and layout
+
+- Netgen flattened a gate cell that took its sizes as instance parameters with the cell's defaults (an inverter came out with W 1 against 3), so LVS of the flattened core would have failed. Cause: netgen does not pass instance parameters into subcircuits. Fix: gate cells without parameters, named by their sizes (inverter_3_1p5, transmission_gate_1_2, nor2_3_0p42).
+- The first redraw of the comparator shorted VSS to CLK and to every wire load. Cause: each wire load's return wire ran through its own top pin, and the loads' labels named nets that carried no other label. Fix: internal nets are named on their wires, and the wire loads later left the leaves altogether.
+- xschem exited with status 10 on the transmission gate while writing a correct netlist, which stopped make. Cause: the symbol's X and Y pins were declared inout while the schematic's ports were an input and an output. Fix: the directions agree.
+- LVS refused the core while its leaves held estimated wire loads, because they are ideal capacitors. Fix: the detector, pump and comparator leaves lost their wire loads, stage 1 keeps loads only on nets that leave the core, and stage 2's copies of those leaves now run without the estimates on their inner nodes.
+- The first extracted core fired only the A flop and stepped V1 by 255 mV. Cause: per-net tracks ran to spines at the far left, 100 to 150 um long, and loaded the detector's dynamic nodes with 40 to 70 fF. Fix: short tracks and one metal 4 riser per net near its terminals.
+- Magic silently dropped instances placed right after a device cell was generated, because drawing a new cell takes the box with it. Fix: every device cell is made before the top cell is opened.
+- Wells and substrate came out untied in LVS. Cause: the generator's guard ring carries no metal 1 unless a side is given vias. Fix: `viagl 100`, with the well stub on the ring's left side.
+- The droop bench of the extracted core read 0.09% at tt on a unit step of 43.6 mV, three times the schematic's. Cause: the bench took the whole one-tap step as the unit, and the extracted detector adds an offset of about 0.8 unit (a zero pair steps V1 by 10.8 to 11.5 mV) that the schematic does not have (0.6 mV). Fix: the bench runs a second core on a zero pair and takes the difference, and a unit of zero or less fails the row.
+- At ss the extracted detector misfires: a zero pair steps V1 by 153 mV. Flop B's Y falls 0.8 ns after flop A's and its Q rises only as the reset arrives, so DN never fires. Each flop's X node is precharged through two 0.84 um hvt PMOS in series once RST1 falls, and with 12 to 13 fF of wiring it is still charging when the edges come 1 ns later. Mirroring the detector's halves in the rows did not help (offset 11.5 to 10.8 mV at tt). Not fixed: the detector needs a compact hand layout, and the precharge needs a look at ss with real wiring. The converter keeps the schematic core until then.
+- While checking the droop measure, signoff judged a droop row met with -2.87% at ss (a negative unit), although its help says a lone maximum met only by a negative value fails. The bench now fails such a unit itself.
