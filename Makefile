@@ -38,7 +38,7 @@ test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: netlist rtl $(LAYOUT_GDS)
+signoff: netlist rtl $(BUILD)/layout/stage1_core.gds
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
