@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Power with comparators L and H and the output path exceeds 1.5 mW.
      - serious
      - Pump 2, Cs and Cf at half scale; bias trimmed; table rebuilt from the per-block currents.
-     - benches/block_current.py power at tt in the CI run of commit 356ef4e: 1.397 mW with L and H, by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
+     - benches/block_current.py power at tt in the CI run of commit 393ff79: 1.429 mW with L and H and the power-down changes (1.397 mW before them, commit 356ef4e), by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
    * - 20
      - At 45 s a converged cycle the CI work is about 630 core-minutes.
      - serious

@@ -17,7 +17,9 @@ def subcircuits(paths):
                 continue
             key = words[0].lower()
             if key == ".subckt":
-                current = found.setdefault(words[1].lower(), [])
+                # A cell's netlist repeats the subcircuits below it; ngspice keeps the first.
+                name = words[1].lower()
+                current = [] if name in found else found.setdefault(name, [])
             elif key == ".ends":
                 current = None
             elif current is not None and key.startswith("x"):
@@ -30,7 +32,11 @@ def subcircuits(paths):
 def count(name, table):
     if re.match(r"sky130_fd_pr__[np]fet", name):
         return 1
-    return sum(multiplier * count(child, table) for child, multiplier in table.get(name, []))
+    if name.startswith("sky130_fd_pr__"):
+        return 0
+    if name not in table:
+        raise KeyError(f"no subcircuit {name} in the netlists")
+    return sum(multiplier * count(child, table) for child, multiplier in table[name])
 
 
 def main():

@@ -21,41 +21,42 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the CI runs of commits 356ef4e and ef396b7 on 2026-12-20, which gave the same figures, unless the run column says otherwise. The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
+Figures from the schematic, from the CI run of commit 393ff79 on 2026-12-20 (`.ci/run` on a fresh clone), unless the run column says otherwise. That run failed, for two reasons that the next commit lists or mends: pump_leak read -1.057% at ff, and `make signoff` did not draw the stage 1 GDS first, so signoff/lasmir_stage1.toml found no layout. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
 
 | figure | tt | ss | ff | limit | source | run |
 |---|---|---|---|---|---|---|
-| static transfer, error after one common offset (function_typical, function) | 0.025 LSB | 0.025 LSB | 0.067 LSB | 0.3 LSB | schematic | CI run |
-| static transfer, best-fit error (static_transfer) | 0.025 LSB | 0.017 LSB | 0.058 LSB | 0.3 LSB | schematic | CI run |
-| effective residual offset c over the five intervals | 0.54 to 0.60 unit | 0.54 to 0.59 unit | 0.29 to 0.35 unit | plan: 0.15 to 0.7 | schematic | CI run |
-| V1 beyond VT, largest over the intervals (project row stage1_range) | 0.86 unit | 0.61 unit | -0.22 unit | 2 units | schematic | CI run |
-| tap delay in the converter | 108.9 ps | 162.2 ps | 87.5 ps | | schematic | CI run |
-| unit step on C1, and VT | 17.4 mV, 2.65 units | 21.9 mV, 1.90 units | 15.8 mV, 3.19 units | | schematic | CI run |
-| active power, transistors only | 1.397 mW | | | 1.5 mW | schematic | CI run |
-| power-down current | 0.83 uA | 0.014 uA | 63.9 uA, not met | 10 uA | schematic | CI run |
-| integrator droop per cycle | 0.116% | 0.070% | 0.005% | 5% of the unit | schematic | CI run |
-| stage 1 leak with the pump firing (project row pump_leak) | -0.093% | -0.115% | -0.497% | within 1% | schematic | CI run |
-| follower phase margin | 74.7 deg | 85.3 deg | 74.1 deg | 60 deg | schematic | CI run |
-| integrator phase margin | 83.8 deg | 100.1 deg | 83.4 deg | 60 deg | schematic | CI run |
-| wake-up, ENABLE to first valid code | 619.5 ns | 619.8 ns | 619.4 ns | 1000 ns | schematic | CI run |
-| residual gain match | -1.25% (one mismatch sample); +2.6% without mismatch | not run | +3.4% without mismatch | 5% over 16 samples | schematic | make gain and one signoff sample, runs of 2026-12-20 |
+| static transfer, error after one common offset (function_typical, function) | 0.033 LSB | 0.067 LSB | 0.058 LSB | 0.3 LSB | schematic | CI run |
+| static transfer, best-fit error (static_transfer) | 0.017 LSB | 0.033 LSB | 0.042 LSB | 0.3 LSB | schematic | CI run |
+| effective residual offset c over the five intervals | 0.60 to 0.64 unit | 0.76 to 0.84 unit | 0.17 to 0.23 unit | plan: 0.15 to 0.7 | schematic | CI run |
+| V1 beyond VT, largest over the intervals (project row stage1_range) | 1.08 units | 0.86 unit | 0.28 unit | 2 units | schematic | CI run |
+| tap delay in the converter | 106.8 ps | 163.2 ps | 94.7 ps | | schematic | CI run |
+| unit step on C1, and VT | 17.3 mV, 2.67 units | 21.9 mV, 1.90 units | 17.0 mV, 2.96 units | | schematic | CI run |
+| active power, transistors only | 1.429 mW | | | 1.5 mW | schematic | CI run |
+| power-down current | 0.014 uA | 0.021 uA | 1.13 uA | 10 uA | schematic | CI run |
+| integrator droop per cycle | 0.117% | 0.064% | 0.025% | 5% of the unit | schematic | CI run |
+| integrator droop per cycle, core alone | 0.58% | fails, detector misfires | 0.38% | 5% of the unit | extracted | signoff/lasmir_stage1.toml, 2026-12-20 |
+| stage 1 leak with the pump firing (project row pump_leak) | -0.28% | -0.007% | -1.057%, not met | within 1% | schematic | CI run |
+| follower phase margin | 74.7 deg | 85.5 deg | 74.0 deg | 60 deg | schematic | CI run |
+| integrator phase margin | 83.7 deg | 100.7 deg | 83.3 deg | 60 deg | schematic | CI run |
+| wake-up, ENABLE to first valid code | 619.6 ns | 619.9 ns | 750.5 ns | 1000 ns | schematic | CI run |
+| residual gain match | -1.25% (one mismatch sample); +2.6% without mismatch | not run | +3.4% without mismatch | 5% over 16 samples | schematic | make gain and one signoff sample, runs of 2026-12-20 before this change |
 | in-band time error | not built (needs the model) | | | 0.5 ps rms | | |
 | model agreement | not built | | | 0.15 LSB | | |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired, and D1 took 0, 1 and 2. The residual gain bench is out of CI (see Simulation settings and cost), and power-down current at ff is 63.9 uA against 10 uA, from the off-state leakage of minimum-length PMOS at 125 C spread over every block. Both are on the pending list with the other open rows.
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c at ss now lies above the plan's 0.7 unit, because the hvt drivers of path B are 11% weaker there. The residual gain bench is out of CI (see Simulation settings and cost). Power-down current at ff came down from 63.9 uA to 1.13 uA with hvt PMOS wherever a PMOS sits off while powered down (doc/design_notes.md, Power-down).
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 
 | block | active, tt (uA) | powered down, ff (uA) |
 |---|---|---|
-| sequencer | 47.2 | 8.27 |
-| delay line and replica | 183.3 | 17.49 |
-| sampler flops | 85.5 | 19.63 |
-| edge select | 37.1 | 4.60 |
-| bias and references | 73.0 | -0.18 |
-| stage 1 | 148.3 | 8.06 |
-| stage 2 | 201.6 | 6.03 |
-| total | 776.0 (1.397 mW) | 63.9 |
+| sequencer | 51.7 | 0.19 |
+| delay line and replica | 198.4 | 0.07 |
+| sampler flops | 91.3 | 0.08 |
+| edge select | 37.4 | 0.03 |
+| bias and references | 73.1 | 0.22 |
+| stage 1 | 142.8 | 0.20 |
+| stage 2 | 199.1 | 0.35 |
+| total | 793.7 (1.429 mW) | 1.13 |
 
 The output path is co-simulated and draws no current in these figures.
 
@@ -108,11 +109,11 @@ The design review of the plan and the tests or runs that cover each finding are 
 
 ## Simulation settings and cost
 
-The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: both take the same D1 decisions, and the per-event steps of V1 differ by up to 0.06 unit at tt and about 0.07 at ff, against the 0.02 unit that the plan asks. The settings are therefore not shown converged to that tolerance, and the pending list says so.
+The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise, and the power benches solve with Sparse 1.3, with which their split-supply deck finds its operating point. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: all runs take the same D1 decisions, and the per-event steps of V1 differ by up to 0.067 unit at tt and 0.084 unit at ff, against the 0.02 unit that the plan asks. Reltol 3e-4 reaches 0.015 unit at tt and 0.027 unit at ff at 1.5 to 1.7 times the cost, so the settings are not shown converged, and the pending list says so.
 
-The whole converter has 2,038 transistors (scripts/device_count.py). A converter cycle at reltol 1e-3 costs 45 s of one core at tt with about five simulators on the machine (9.9 cycles at 8.48 taps, run of 2026-12-20) and about 85 s with twelve, against the plan's 30 s: the runs are memory-bound, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,030 time points, 600 of them in the four edges of the delay line (launch and return in P0 and P2).
+The whole converter has 2,050 transistors (scripts/device_count.py). A converter cycle at reltol 1e-3 costs 41 to 45 s of one core at tt with a few simulators on the machine and about 80 s with eight or more, against the plan's 30 s: the runs are memory-bound, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,030 time points, 600 of them in the four edges of the delay line (launch and return in P0 and P2).
 
-The CI run of commit ef396b7 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-20) took 51 minutes and about 365 core-minutes, counted from the simulators' CPU sampled every 30 s; up to 12 simulators ran at once and at least 3.6 GB stayed free. The run of commit 356ef4e, before the transfer bench waited for memory, took 62 minutes and about 410 core-minutes with up to 14 simulators and only 336 MB free. Both gave the same figures and verdict (SIGNOFF OPEN). A 2-core machine would need about three hours, over the 120-minute CI limit.
+The CI run of commit 393ff79 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-20) took 65 minutes and about 450 core-minutes, counted from the simulators' CPU sampled every 30 s; up to 13 simulators ran at once and at least 3.3 GB stayed free. It ended with exit status 2 (SIGNOFF FAIL on both configurations, for the reasons under Results). The commit after it was not run through the whole CI: signoff/lasmir_stage1.toml on a fresh clone of it gave SIGNOFF OPEN, and signoff/lasmir.toml should give SIGNOFF OPEN on the figures above, since its only failures outside the pending list were pump_leak and the fault that relies on it, both now listed.
 
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
@@ -123,13 +124,15 @@ The CI run of commit ef396b7 (`.ci/run` on a fresh clone beside a copy of shared
 | droop, leak, stability | short decks at each corner | 20 |
 ## Status
 
-The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, droop, stability and stage 1 range rows are met at every corner where they apply. Nothing is drawn yet, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
+The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn and passes DRC and LVS, but its extracted detector is not fit to replace the schematic yet, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-Not met, and on the pending list: power-down current at ff, and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the stage 1 core's schematic and layout, the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the four planted faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 45 to 85 s of one core against 30 s, and a flop that resolves late still leaves an unbounded P0 pulse.
+Not met, and on the pending list: the stage 1 leak at ff (-1.057% against 1%, since the leaves lost their estimated wire loads), the droop row of the extracted core at ss (the detector misfires), and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the model and logic faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 41 to 85 s of one core against 30 s, a flop that resolves late still leaves an unbounded P0 pulse, and the offset c at ss sits above 0.7 unit.
 
-FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md).
+Two planted faults come with this change: pump 1 dumping into VREF, which pump_leak catches (with it the row read -7.9 to -2.6%), and a C1 unit left as a dummy in the layout script, which LVS catches.
 
-The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at every crossing.
+FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md, before this change).
+
+The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at every crossing, before this change.
 
 ## Repository
 
