@@ -5,6 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
+LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
@@ -38,7 +39,7 @@ test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: netlist rtl $(BUILD)/layout/stage1_core.gds
+signoff: netlist rtl $(LAYOUT_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
@@ -70,7 +71,6 @@ gain: netlist
 
 # LAYOUT
 # Magic draws the stage 1 core from its netlist, and signoff runs DRC, LVS and extraction.
-LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_GDS)
