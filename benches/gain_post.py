@@ -105,7 +105,7 @@ def same_draw(probes, record, first):
 def gain_figures(rows):
     """Cycle steps of V1 fitted as a constant, a slope in the residual and one step for each D1;
     returns the signed error of the one-tap residual step against the D1 = 0 to 1 step in percent,
-    the one-tap step and the unit in volts."""
+    the one-tap step and the unit in volts, and the offset c: the constant step at D1 = 0 in units."""
     if not rows:
         raise measure.MeasureError("no cycles")
     residual = np.array([row["residual"] for row in rows])
@@ -130,7 +130,7 @@ def gain_figures(rows):
     unit = -coefficients[2 + others.index(1)]
     if not unit > 0:
         raise measure.MeasureError(f"D1 = 1 removes {unit * 1e3:.3f} mV, not a positive unit")
-    return 100 * (one_tap / unit - 1), one_tap, unit
+    return 100 * (one_tap / unit - 1), one_tap, unit, coefficients[0] / unit
 
 
 def main():
@@ -140,11 +140,12 @@ def main():
     record = read_record(folder / "gain_record.txt")
     rows = cycles(record, vdd)
     v1f, buffer = same_draw(probes, record, rows[0])
-    error, one_tap, unit = gain_figures(rows[WARM_UP_CYCLES:])
+    error, one_tap, unit, offset = gain_figures(rows[WARM_UP_CYCLES:])
     v1 = np.array([row["v1"] for row in rows[WARM_UP_CYCLES:]] + [rows[-1]["v1_next"]])
     print(f"unit_mv = {unit * 1e3:.4f}")
     print(f"one_tap_mv = {one_tap * 1e3:.4f}")
     print(f"tap_ps = {np.mean([row['tap'] for row in rows]) * 1e12:.3f}")
+    print(f"offset_c_units = {offset:.3f}")
     print(f"v1_span_units = {np.ptp(v1) / unit:.3f}")
     print(f"redraw_v1f_uv = {v1f * 1e6:.3f}")
     print(f"redraw_buffer_ps = {buffer * 1e12:.4f}")

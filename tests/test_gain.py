@@ -78,7 +78,7 @@ def _probes(record):
 
 # KNOWN ANSWERS
 def test_equal_steps_read_zero():
-    error, one_tap, unit = gain_post.gain_figures(gain_post.cycles(_record(), VDD))
+    error, one_tap, unit, _ = gain_post.gain_figures(gain_post.cycles(_record(), VDD))
     assert error == pytest.approx(0.0, abs=1e-6)
     assert one_tap == pytest.approx(UNIT, rel=1e-6) and unit == pytest.approx(UNIT, rel=1e-6)
 
@@ -86,13 +86,19 @@ def test_equal_steps_read_zero():
 @pytest.mark.parametrize("one_tap, unit, expected", [(1.01 * UNIT, UNIT, 1.0), (UNIT, 1.02 * UNIT, 100 * (1 / 1.02 - 1)),
                                                      (0.5 * UNIT, UNIT, -50.0), (2 * UNIT, UNIT, 100.0)])
 def test_error_is_signed_residual_over_unit(one_tap, unit, expected):
-    error, _, _ = gain_post.gain_figures(gain_post.cycles(_record(one_tap=one_tap, unit=unit), VDD))
+    error, _, _, _ = gain_post.gain_figures(gain_post.cycles(_record(one_tap=one_tap, unit=unit), VDD))
     assert error == pytest.approx(expected, abs=1e-4)
 
 
 def test_offset_does_not_enter():
-    error, _, _ = gain_post.gain_figures(gain_post.cycles(_record(one_tap=1.03 * UNIT, offset=0.7), VDD))
+    error, _, _, _ = gain_post.gain_figures(gain_post.cycles(_record(one_tap=1.03 * UNIT, offset=0.7), VDD))
     assert error == pytest.approx(3.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.7, 0.15, -0.2])
+def test_offset_reads_back_in_units(offset):
+    *_, read = gain_post.gain_figures(gain_post.cycles(_record(unit=1.02 * UNIT, offset=offset), VDD))
+    assert read == pytest.approx(offset, abs=1e-4)
 
 
 def test_cycles_read_residual_and_decision():

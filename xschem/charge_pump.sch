@@ -120,13 +120,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -200 0 0 {name=M14 L=3 W=94.2 nf=6 mult=1
 C {devices/lab_pin.sym} 760 -200 0 1 {name=l13 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -100 0 0 {name=M15 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 -100 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 30 0 0 {name=M16 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 30 0 0 {name=M16 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l15 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 30 0 0 {name=M17 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 30 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 680 230 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 230 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l17 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 230 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 230 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 740 380 0 0 {name=M4 L=0.5 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 380 0 1 {name=l19 lab=VSS}
@@ -169,9 +169,9 @@ T {stack of two: 1/6 of M14} 440 -90 0 0 0.2 0.2 {}
 T {stack of two: 1/6 of M14} 440 -190 0 0 0.2 0.2 {}
 T {283 um2 at gm/Id 7: mismatch} 780 -190 0 0 0.2 0.2 {}
 T {W 24u: low Vdsat, shared drain} 780 -90 0 0 0.2 0.2 {}
-T {lvt: fully on at ss} 720 40 0 0 0.2 0.2 {}
+T {small: its V1-dependent gate charge leaks C1} 720 40 0 0 0.2 0.2 {}
 T {matches M16} 920 40 0 0 0.2 0.2 {}
-T {W 2u: low drop, small node} 720 240 0 0 0.2 0.2 {}
+T {small: its V1-dependent gate charge leaks C1} 720 240 0 0 0.2 0.2 {}
 T {matches M5} 920 240 0 0 0.2 0.2 {}
 T {W 6u: low Vdsat, small drain} 780 390 0 0 0.2 0.2 {}
 T {60 um2 at gm/Id 8: mismatch} 780 490 0 0 0.2 0.2 {}

@@ -31,6 +31,8 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - VT came out at 46 mV at tt (2.6% of VDD) where the string's 3 um segments were drawn for 2%. Cause: the res_high_po contact ends add about one micrometre of body to each segment. Kept, since VT only has to lie between one and a few units: it is 2.7 units at tt, where the measured unit is 17.1 mV.
 - The measured unit is 17.1 mV at tt, not the 26 mV of the plan's budget table. The pump's charge per picosecond of pulse difference at these pulse widths is that of about 37 uA rather than 60 uA; the constant of the zero pair is 23.7 mV (1.4 units). Not traced further; every budget in units uses the measured unit.
 - Path B's edge movement of the first circuit (P2 pairs from 234 to 246 ps) did not appear at reltol 1e-3: the one-tap removal steps of the 8.0-tap run of 2026-12-20 lie within 0.7 mV of each other. It came from the looser tolerance of the first bench settings.
+- The leak of stage 1 with the pump firing zero pairs read -1.06% a cycle at ff against the 1% row, after the detector took hvt drivers and the leaves lost their wire loads. With the other side of the pump held off, the UP side alone read -1.78% and the DN side +0.58% (benches/leak.sp with the pump inputs tied, ff, 1.98 V, 125 C). Cause: while one switch of a pair is still on, the other turns over when its gate crosses a threshold set by its source, which follows V1, so the charge each pulse delivers moves with V1. An ideal follower, a removed hold switch and the pump's static output resistance (0.1% per 50 mV) changed nothing, and resizing the detector's drivers moved the two sides by under 0.6%. Fix: smaller switches with less gate charge, the UP pair pfet_01v8 at L 0.15 and W 3 (was pfet_01v8_lvt at L 0.35 and W 6, 4.7 times the gate area) and the DN pair at W 1 (was 2). The leak then reads -0.17% at ff, +0.05% at tt and -0.08% at ss (runs of 2026-12-21 of the bench's deck, schematic). The UP source loses 1% of its current over V1's range at ss, where the lvt switch had held it flat.
+- The same change moved the zero pair's charge (SWAP high) from -2.8 to +4.1 mV over the corners to +2.5 to +3.5 mV and raised the offset c by about 0.3 unit at tt and ff, which would have put it near 0.8 unit. Fix: the P0 extra delay of path B, two inverters FBA and FBD after FBI (0.35 tap at tt and ss, 0.46 at ff, benches/review/edge_select.sp), gave way to a 3 um gate load on LF (0.16, 0.13 and 0.16 tap). The offset now varies less over the corners, because it no longer rests on the hvt FBD driver, which was 11% weaker at ss.
 
 ## Comparator, bias and stage 2
 
@@ -87,7 +89,7 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - Clamps from IB1 to IB5 straight to VSS, even 20 um long, left the whole converter's operating point unsolved, as in the first attempt: true gmin stepping ended at a point with every pin driver near mid-rail and 0.77 A in VDD, and the transient that followed cleared the wake count, so the power bench failed its state check. Returned to NG, which sits near 0.7 V while converting, the clamps are reverse-biased then, and the power run's operating point converges by dynamic gmin stepping. The power-down run still ends its gmin stepping at such a point. A run one change earlier (RST1 not yet asserted), whose operating point converged, read 10.6 uA against 10.5 uA, so the figure does not hang on it.
 - With LIN's driver at 2.35 um, like the other drivers, unit 1 came out 4.3 ps slower than the rest at tt (benches/review/edge_sweep.py, spread of the 16 units 5.0 ps). LIN's driver now copies the delay unit's second inverter at 2.8 um, and the spread is 1.6 ps at tt and 1.1 ps at ss, against 1.5 ps at ss before. The transfer and wake-up runs in the table below were made before this change.
 - The sequencer's outputs come 0.07 to 0.18 ns later at ss, 1.62 V, -40 C (benches/review/sequencer.sp), and FRST falls 1.56 ns before REF there, against 1.69 ns.
-- The hvt drivers on path B (FBD, RIN) are 11% weaker at ss than the devices they replace, and the effective residual offset c at ss rose from 0.54 to 0.59 unit to 0.60 to 0.73 unit, above the plan's 0.7 at 1.5 taps. Not fixed yet: wider FBD and RIN drivers would restore it.
+- The hvt drivers on path B (FBD, RIN) are 11% weaker at ss than the devices they replace, and the effective residual offset c at ss rose from 0.54 to 0.59 unit to 0.60 to 0.73 unit, above the plan's 0.7 at 1.5 taps. The FBD driver was later removed with the P0 extra delay (see Stage 1).
 - Since FRST and RST1 are asserted while powered down, the power bench's operating point at tt ended true gmin stepping at a point with the pin drivers near mid-rail, the wake count cleared and the bench failed its state check (HOLD high throughout). The transfer and wake-up runs, whose blocks share one supply, converge by dynamic gmin stepping. Fix: the power and power-down benches solve with Sparse 1.3 instead of KLU, with which dynamic gmin stepping converges and HOLD stays low (792 uA at tt in a run of the bench's deck).
 - The PFDs of stage 1 and stage 2, the four comparators' latches, the D1 decoder and the HOLD inverters still held 10.1 uA of the 10.5 uA. Fix: the same change there. The detector's output drivers, its flops' Q drivers and the reset driver take hvt PMOS at 1.4 times the width (gate cells inverter_hvt_*), as do the comparator's NOR latch, the decoder's NOR gates and the HOLD inverter. Power-down at ff then reads 1.27 uA (`signoff sim` powerdown run of 2026-12-20): sequencer 0.19, delay line 0.07, flops 0.08, edge select 0.03, bias 0.22, stage 1 0.20 and stage 2 0.49 uA.
 
