@@ -1,18 +1,11 @@
 Stage 1 droop over one cycle against the unit step
 .include ../spice/stage1.sp
+.include stage1_drive.inc.sp
 .param tref=24.4n tedge=60p tfire=5n tsettle=8n
-
-* SUPPLIES
-VDD VDD 0 {vdd}
-VSS VSS 0 0
 
 * DRIVERS
 * A comes from a source through a kit inverter and B from A through one delay
 * unit, so the pair leads by one tap delay of the corner.
-.subckt bench_inverter IN OUT VDD VSS
-XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
 VAS AS 0 PULSE({vdd} 0 {tfire} {tedge} {tedge} 40n 100n)
 XIA AS A VDD VSS bench_inverter
 XTAP A B BB VDD VSS delay_unit
@@ -31,19 +24,8 @@ XIS LOS SWAP VDD VSS bench_inverter
 XIC LOS CMP1 VDD VSS bench_inverter
 
 * BIAS
-IREF IBD 0 20u
-XM1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM2 IBP IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM3 IBF IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-VREFS VREFS 0 {vdd/2}
-RREF VREFS VREF 37.5k
-CREF VREF 0 2p
-VREFLS VREFLS 0 {0.48*vdd}
-RREFL VREFLS VREFL 37.5k
-CREFL VREFL 0 0.5p
-VREFHS VREFHS 0 {0.52*vdd}
-RREFH VREFHS VREFH 37.5k
-CREFH VREFH 0 0.5p
 
 * STAGE 1
 XS1 A B RST1 SWAP CMP1 HOLD VREF VREFL VREFH IBP IBF V1 V1F SEL7 SEL8 SEL9 SEL10 VDD VSS stage1

@@ -3,20 +3,13 @@ Stage 1 core droop over one cycle against the unit step
 * row is judged on the extracted core.
 .include $ROOT/build/xschem/ota_follower.spice
 .include $ROOT/build/xschem/delay_unit.spice
+.include stage1_drive.inc.sp
 .param tref=24.4n tedge=60p tfire=5n tsettle=8n
-
-* SUPPLIES
-VDD VDD 0 {vdd}
-VSS VSS 0 0
 
 * DRIVERS
 * A comes from a source through a kit inverter and B from A through one delay
 * unit, so the pair leads by one tap delay of the corner. B0 comes from a second
 * inverter on the same source, so a second core sees a zero pair.
-.subckt bench_inverter IN OUT VDD VSS
-XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
 VAS AS 0 PULSE({vdd} 0 {tfire} {tedge} {tedge} 40n 100n)
 XIA AS A VDD VSS bench_inverter
 XTAP A B BB VDD VSS delay_unit
@@ -35,28 +28,18 @@ XIR RSTS RST1 VDD VSS bench_inverter
 XIS LOS SWAP VDD VSS bench_inverter
 XIC LOS CMP1 VDD VSS bench_inverter
 
-* BIAS
-IREF IBD 0 20u
-XM1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM2 IBP IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM3 IBF IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-VREFS VREFS 0 {vdd/2}
-RREF VREFS VREF 37.5k
-CREF VREF 0 2p
-VREFLS VREFLS 0 {0.48*vdd}
-RREFL VREFLS VREFL 37.5k
-CREFL VREFL 0 0.5p
-VREFHS VREFHS 0 {0.52*vdd}
-RREFH VREFHS VREFH 37.5k
-CREFH VREFH 0 0.5p
-
 * CORE SLICE
 * The unit is the one-tap step less the zero-pair step, so a detector offset
 * is not counted as charge of the residual.
-.subckt droop_slice A B RST1 SWAP CMP1 HOLD IBP IBF VREF VREFL VREFH V1 VDD VSS
+.subckt droop_slice A B RST1 SWAP CMP1 HOLD IBD VREF VREFL VREFH V1 VDD VSS
+* BIAS
+* Each slice has its own pump and follower currents.
+XM2 IBP IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM3 IBF IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * HOLD SWITCH
 * The same devices as in stage 1, so C1 sees the switch's junction leakage as it does there.
-XM4 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 XM5 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6 V1 HOLD VREF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7 V1 HOLDB VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,8 +54,8 @@ XLDH H HL VDD VSS bench_inverter
 XLDHB HB HBL VDD VSS bench_inverter
 .ends
 
-XONE A B RST1 SWAP CMP1 HOLD IBP IBF VREF VREFL VREFH V1 VDD VSS droop_slice
-XZERO A B0 RST1 SWAP CMP1 HOLD IBP IBF VREF VREFL VREFH V1Z VDD VSS droop_slice
+XONE A B RST1 SWAP CMP1 HOLD IBD VREF VREFL VREFH V1 VDD VSS droop_slice
+XZERO A B0 RST1 SWAP CMP1 HOLD IBD VREF VREFL VREFH V1Z VDD VSS droop_slice
 
 .options reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .save v(V1) v(V1Z) v(A) v(B)

@@ -3,17 +3,10 @@
 * in each cycle with SWAP high, as in P2. The pair's constant charge is common to
 * both, so the difference of their steps per cycle is the leak.
 .include ../spice/stage1.sp
+.include stage1_drive.inc.sp
 .param tref=24.4n tedge=60p tfire=2n unit=24m cycles=4
 
-* SUPPLIES
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-
 * DRIVERS
-.subckt bench_inverter IN OUT VDD VSS
-XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
 VAS AS 0 PULSE({vdd} 0 {tfire} {tedge} {tedge} {tref/2} {tref})
 VRSTS RSTS 0 PULSE(0 {vdd} {tfire-1n} {tedge} {tedge} 4n {tref})
 VLOS LOS 0 {vdd}
@@ -25,19 +18,6 @@ XLB B BL BLB VDD VSS delay_unit
 XIR RSTS RST1 VDD VSS bench_inverter
 XIL LOS LO VDD VSS bench_inverter
 XIH LO HI VDD VSS bench_inverter
-
-* BIAS
-IREF IBD 0 10u
-XM1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-VREFS VREFS 0 {vdd/2}
-RREF VREFS VREF 37.5k
-CREF VREF 0 2p
-VREFLS VREFLS 0 {0.48*vdd}
-RREFL VREFLS VREFL 37.5k
-CREFL VREFL 0 0.5p
-VREFHS VREFHS 0 {0.52*vdd}
-RREFH VREFHS VREFH 37.5k
-CREFH VREFH 0 0.5p
 
 * STAGE 1 COPIES
 .subckt leak_slice A B RST1 HI LO IBD VREF VREFL VREFH V1 VDD VSS
