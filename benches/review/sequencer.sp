@@ -29,7 +29,8 @@ c12 hold 0 10f
 
 .tran 20p {20*tref} 0 50p
 .param t0={18*tref}
-.meas tran hold_fall_ns when v(hold)={vdd/2} fall=1
+.meas tran hold_fall when v(hold)={vdd/2} fall=1
+.meas tran hold_fall_ns param='hold_fall*1e9'
 .meas tran lref_fall when v(lref)={vdd/2} fall=1 from={t0}
 .meas tran lref_rise when v(lref)={vdd/2} rise=1 from={t0}
 .meas tran l2_rise when v(l2)={vdd/2} rise=1 from={t0}
