@@ -25,7 +25,8 @@ foreach comparator {XCMPL XCMPM XCMPH} {
 # ROWS
 # Bottom to top. A name takes the device's next unit; {dummy TYPE W L RAIL} is a unit
 # with every terminal on RAIL. Each row holds one device polarity, so one well covers
-# a PMOS row.
+# a PMOS row; row x is the detector, drawn as one cell below. The pump's output switches
+# have rows of their own next to it, so UP, UPB, DN and DNB stay short.
 set mirror_n [lrepeat 1 {dummy nfet_01v8 4 2.5 VSS}]
 # NMOS mirror: 16 units of W 4, L 2.5 in one row. XM3 (6 units) sits exactly on the
 # centre; XM7, XM8 and XM9 have three units each and lie within 0.2 unit pitch of it.
@@ -43,12 +44,11 @@ foreach device {14 12 14 13 14 14 13 14 12 14} {
 lappend mirror_p {dummy pfet_01v8_lvt 15.7 3 VDD}
 
 set rows [list \
-    [list n [concat XCP.XM5 XCP.XM6 XCP.XM4 XCP.XM4 XCP.XM1 XCP.XM10 $mirror_n XCP.XR1 XCP.XR2]] \
-    [list p [concat XCP.XM16 XCP.XM17 XCP.XM15 XCP.XM15 XCP.XM15 XCP.XM15 XCP.XM11 $mirror_p]] \
-    [list n PFD_N1] \
-    [list p PFD_P1] \
-    [list n PFD_N2] \
-    [list p PFD_P2] \
+    [list n [concat XCP.XM4 XCP.XM4 XCP.XM1 XCP.XM10 $mirror_n XCP.XR1 XCP.XR2]] \
+    [list p [concat XCP.XM15 XCP.XM15 XCP.XM15 XCP.XM15 XCP.XM11 $mirror_p]] \
+    [list n {XCP.XM6 XCP.XM5}] \
+    [list p {XCP.XM16 XCP.XM17}] \
+    [list x XPFD] \
     [list n COMPARATOR_N] \
     [list p COMPARATOR_P]]
 
@@ -126,8 +126,21 @@ foreach port [dict get $cells stage1_core ports] {dict set top_map $port $port}
 if {[dict get $cells stage1_core ports] ne $ports} {error "stage1_core ports differ from $ports"}
 set devices [flatten $cells stage1_core "" $top_map]
 
+# The detector's devices are drawn by hand in its own section.
+set detector_devices {}
+set other_devices {}
+foreach device $devices {
+    if {[string match XPFD.* [lindex $device 0]]} {
+        dict set detector_devices [lindex $device 0] $device
+    } else {
+        lappend other_devices $device
+    }
+}
+set devices $other_devices
+
 # UNITS
-# Each device becomes nf x split single-finger units, each in its own guard ring.
+# Each device outside the detector becomes nf x split single-finger units, each in its
+# own guard ring.
 set units {}
 set mim_units 0
 foreach device $devices {
@@ -161,22 +174,6 @@ proc block_row {units prefixes polarity} {
     }
     return $names
 }
-# The detector's A and B halves mirror each other about the reset gates in the first
-# row pair, and the UP and DN drivers mirror each other about the swap gates in the
-# second, so both paths get tracks of equal length and the pair's offset stays small.
-proc pfd_row {units polarity instances} {
-    set names {}
-    foreach instance $instances {
-        lassign $instance prefix order
-        set part [block_row $units XPFD.$prefix $polarity]
-        if {$order eq "reverse"} {set part [lreverse $part]}
-        lappend names {*}$part
-    }
-    return $names
-}
-set pfd_first {{XFLOPA reverse} XRESET XRESETB XRESETD XFLOPB}
-set pfd_second {{XUPB reverse} {XU3 reverse} {XUP reverse} {XU2 reverse} {XU1 reverse}
-    {XSWAP1 reverse} {XSWAP2 reverse} XSWAP XSWAP3 XSWAP4 XD1 XD2 XDN XD3 XDNB}
 # Comparator input pairs in ABBA order between dummies, then the rest of the comparator.
 proc comparator_row {units polarity} {
     set names {}
@@ -197,10 +194,6 @@ set expanded {}
 foreach row $rows {
     lassign $row polarity names
     switch -- $names {
-        PFD_N1 {set names [pfd_row $units n $pfd_first]}
-        PFD_P1 {set names [pfd_row $units p $pfd_first]}
-        PFD_N2 {set names [pfd_row $units n $pfd_second]}
-        PFD_P2 {set names [pfd_row $units p $pfd_second]}
         COMPARATOR_N {set names [comparator_row $units n]}
         COMPARATOR_P {set names [comparator_row $units p]}
     }
@@ -232,6 +225,7 @@ proc grid {value} {expr {round($value * 200) / 200.0}}
 set cell_cache {}
 proc device_cell {model width length} {
     global cell_cache
+    if {$model eq "detector"} {return $::detector_cell}
     set key [list $model $width $length]
     if {[dict exists $cell_cache $key]} {return [dict get $cell_cache $key]}
     set ::contacts {}
@@ -281,6 +275,582 @@ proc device_cell {model width length} {
     dict set cell_cache $key $result
     return $result
 }
+
+# DETECTOR
+# The detector is drawn in blocks of columns, a PMOS row over an NMOS row with the gate
+# contacts facing the channel between them. Inside a block metal 1 runs vertically and
+# metal 2 horizontally on tracks; metal 3 only joins blocks and leads to the pins.
+# A column entry takes one parallel unit of a device, so a device named twice is drawn
+# as two units of half the width. The drain is on the left, or on the right for /r.
+set detector_gap 0.62      ;# metal 1 clearance between columns, one riser fits
+set detector_pitch 0.5     ;# metal 2 tracks, 0.32 wide
+set detector_margin 0.3
+set rail_height 0.48
+
+# X stays within three adjacent columns and Y within the flop's middle, since both are
+# dynamic nodes.
+set flop_columns {
+    {- XM3/r} {XM1/r XM4/r} {XM2/r XM6} {XM5 XM7} {XM5 -} {XM8 XM9} {XM8 -} {XM10 XM11}
+}
+set reset_columns {
+    {XRESET.XM1 XRESET.XM3} {XRESET.XM1 -} {XRESETB.XM1 XRESETB.XM2} {XRESETB.XM1 -}
+    {XRESETD.XM1 XRESETD.XM2} {XRESETD.XM1 -} {XRESET.XM2 -} {XRESET.XM2 XRESET.XM4}
+}
+# Output drivers first, next to the pump switches, then the UP and DN chains side by
+# side and the swap gates under the flops. The swap gates pair the PMOS of one gate
+# with the NMOS of another on the same control, so each column has one gate net.
+set driver_columns {
+    {XUPB.XM1 XUPB.XM2} {XUP.XM1 XUP.XM2} {XDNB.XM1 XDNB.XM2} {XDNB.XM1 -} {XDN.XM1 XDN.XM2} {XDN.XM1 -}
+    {XU3.XM1 XU3.XM2} {XD3.XM1 XD3.XM2} {XU2.XM2 -} {- XU2.XM1} {- XD2.XM1} {XD2.XM2 -}
+    {XU1.XM1 XU1.XM2} {XD1.XM1 XD1.XM2}
+    {XSWAP2.XM2 XSWAP1.XM1} {XSWAP1.XM2 XSWAP2.XM1} {XSWAP.XM1 XSWAP.XM2}
+    {XSWAP3.XM2 XSWAP4.XM1} {XSWAP4.XM2 XSWAP3.XM1}
+}
+
+# Exits: {NET ZONE edge SIDE TRACK} continues a track to the block's side on a fixed
+# track, so abutting blocks join; {NET ZONE via GAP} puts a metal 3 landing on the
+# net's track in that gap.
+set flop_exits {
+    {XPFD.Y1 channel edge right 0} {XPFD.R channel edge right 1} {RST1 channel edge right 2}
+    {A channel via 1} {XPFD.Q1 top via 6}
+}
+set reset_exits {
+    {XPFD.Y1 channel edge left 0} {XPFD.Y2 channel edge right 0}
+    {XPFD.R channel edge left 1} {XPFD.R channel edge right 1}
+    {RST1 channel edge left 2} {RST1 channel edge right 2} {RST1 channel via 3}
+}
+set driver_exits {
+    {UPB bottom via 0} {UP bottom via 1} {DNB bottom via 2} {DN bottom via 4}
+    {XPFD.Q1 top via 14} {SWAP channel via 15} {XPFD.Q2 top via 17}
+}
+
+# Flop B is drawn as the mirror image of flop A, so both must have the same devices.
+dict for {name device} $detector_devices {
+    if {![string match XPFD.XFLOPA.* $name]} continue
+    set twin [string map {XFLOPA XFLOPB} $name]
+    if {![dict exists $detector_devices $twin]
+            || [lrange [dict get $detector_devices $twin] 3 3] ne [lrange $device 3 3]} {
+        error "flop B differs from flop A at $twin"
+    }
+}
+
+set unit_cache {}
+proc mos_unit {model width length polarity} {
+    global unit_cache
+    set key [list $model $width $length $polarity]
+    if {[dict exists $unit_cache $key]} {return [dict get $unit_cache $key]}
+    set ::contacts {}
+    if {$polarity eq "p"} {set top 0; set bottom 1} else {set top 1; set bottom 0}
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nf 1 m 1 \
+        topc $top botc $bottom guard 0]
+    # The generator records each contact twice, the placed position last.
+    set diffusions {}
+    set gates {}
+    foreach contact $::contacts {
+        lassign $contact type position
+        set point [list [expr {[lindex $position 0] * 0.005}] [expr {[lindex $position 1] * 0.005}]]
+        switch -- $type {
+            ndc - pdc {dict set diffusions [expr {[lindex $point 0] < 0}] $point}
+            pc {set gates [list $point]}
+        }
+    }
+    if {[dict size $diffusions] != 2 || [llength $gates] != 1} {error "unexpected contacts in $cell"}
+    load $cell
+    select top cell
+    set outline {}
+    foreach value [box values] {lappend outline [expr {$value * 0.005}]}
+    set result [list $cell $outline [dict get $diffusions 1] [dict get $diffusions 0] [lindex $gates 0]]
+    dict set unit_cache $key $result
+    return $result
+}
+
+# PLAN
+# Columns, units and terminals, risers in the gaps, and tracks in each zone.
+proc plan_block {prefix columns exits} {
+    global detector_devices detector_gap
+    set count {}
+    foreach column $columns {
+        foreach entry $column {if {$entry ne "-"} {dict incr count [string map {/r ""} $entry]}}
+    }
+    set units {}
+    set half {}
+    set names {}
+    foreach column $columns {
+        set column_units {}
+        set width 0.0
+        foreach entry $column polarity {p n} {
+            if {$entry eq "-"} continue
+            set turned [string match */r $entry]
+            set entry [string map {/r ""} $entry]
+            lassign [dict get $detector_devices $prefix$entry] name model nets params
+            lappend names $name
+            if {$turned} {set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]}
+            if {[string index $model 0] ne $polarity} {error "$name is not a ${polarity}fet"}
+            set unit_width [format %.3f [expr {[dict get $params w] / double([dict get $count $entry])}]]
+            set unit [mos_unit $model $unit_width [dict get $params l] $polarity]
+            lassign $unit cell outline left right gate
+            set width [expr {max($width, -[lindex $left 0], [lindex $right 0]) + 0.13}]
+            lappend column_units [list $polarity $unit $nets]
+        }
+        lappend units $column_units
+        lappend half $width
+    }
+    set x [expr {$detector_gap / 2.0}]
+    set column_x {}
+    set gaps {}
+    foreach width $half {
+        if {[llength $column_x] > 0} {
+            lappend gaps [expr {$x + $detector_gap / 2.0}]
+            set x [expr {$x + $detector_gap}]
+        }
+        lappend column_x [expr {$x + $width}]
+        set x [expr {$x + 2 * $width}]
+    }
+    set block_width [grid [expr {$x + $detector_gap / 2.0}]]
+
+    # Terminals: {net zone x kind column}
+    set terminals {}
+    set row_heights {p 0.0 n 0.0}
+    set index 0
+    foreach column_units $units cx $column_x {
+        set gate_nets {}
+        foreach item $column_units {
+            lassign $item polarity unit nets
+            lassign $unit cell outline left right gate
+            lassign $nets drain gate_net source
+            set zone [expr {$polarity eq "p" ? "top" : "bottom"}]
+            lappend terminals [list $drain $zone [expr {$cx + [lindex $left 0]}] $polarity $index]
+            lappend terminals [list $source $zone [expr {$cx + [lindex $right 0]}] $polarity $index]
+            lappend terminals [list $gate_net channel $cx $polarity $index]
+            lappend gate_nets $gate_net
+            dict set row_heights $polarity [expr {max([dict get $row_heights $polarity], [lindex $outline 3] - [lindex $outline 1])}]
+        }
+        if {[llength $gate_nets] == 2 && [lindex $gate_nets 0] ne [lindex $gate_nets 1]} {
+            error "column $index of $prefix has two gate nets"
+        }
+        incr index
+    }
+
+    # Zones and exits of each net
+    set net_zones {}
+    set net_xs {}
+    foreach terminal $terminals {
+        lassign $terminal net zone x
+        if {($net eq "VDD" && $zone eq "top") || ($net eq "VSS" && $zone eq "bottom")} continue
+        dict lappend net_zones $net $zone
+        dict lappend net_xs $net $x
+    }
+    set via_gaps {}
+    foreach exit $exits {
+        lassign $exit net zone kind
+        dict lappend net_zones $net $zone
+        if {$kind eq "via"} {
+            dict lappend via_gaps $net [lindex $exit 3]
+            dict lappend net_xs $net [lindex $gaps [lindex $exit 3]]
+        }
+    }
+
+    # Risers: one per net that uses more than one zone or reaches a rail from the channel,
+    # in the free gap nearest the middle of its terminals.
+    set risers {}
+    set used {}
+    dict for {net zones} $net_zones {
+        set zones [lsort -unique $zones]
+        if {$net eq "VDD" || $net eq "VSS"} {lappend zones rail}
+        if {[llength $zones] < 2} continue
+        set xs [lsort -real [dict get $net_xs $net]]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set best ""
+        for {set gap 0} {$gap < [llength $gaps]} {incr gap} {
+            if {$gap in $used} continue
+            if {[dict exists $via_gaps $net] && $gap in [dict get $via_gaps $net]} continue
+            set distance [expr {abs([lindex $gaps $gap] - $middle)}]
+            if {$best eq "" || $distance < $best_distance} {set best $gap; set best_distance $distance}
+        }
+        if {$best eq ""} {error "no free gap for the riser of $net in $prefix"}
+        lappend used $best
+        dict set risers $net [list $best $zones]
+    }
+
+    # Tracks: a zone gets a track for a net with more than one terminal there, a riser
+    # or an exit. Fixed tracks come first, the rest are packed by their left ends.
+    set spans {}
+    foreach terminal $terminals {
+        lassign $terminal net zone x
+        if {($net eq "VDD" && $zone eq "top") || ($net eq "VSS" && $zone eq "bottom")} continue
+        dict lappend spans [list $net $zone] $x
+    }
+    dict for {net riser} $risers {
+        lassign $riser gap zones
+        foreach zone $zones {
+            if {$zone ne "rail"} {dict lappend spans [list $net $zone] [lindex $gaps $gap]}
+        }
+    }
+    set fixed {}
+    foreach exit $exits {
+        lassign $exit net zone kind value track
+        if {$kind eq "via"} {
+            dict lappend spans [list $net $zone] [lindex $gaps $value]
+        } else {
+            dict lappend spans [list $net $zone] [expr {$value eq "left" ? 0.0 : $block_width}]
+            dict set fixed [list $net $zone] $track
+        }
+    }
+    set tracks {}
+    set occupied {}
+    set pending {}
+    dict for {key xs} $spans {
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {[llength $xs] < 2} continue
+        set risen [expr {[dict exists $risers [lindex $key 0]] || [dict exists $fixed $key]}]
+        if {$high - $low < 0.01 && !$risen} continue
+        if {[dict exists $fixed $key]} {
+            set track [dict get $fixed $key]
+            dict lappend occupied [list [lindex $key 1] $track] [list $low $high]
+            dict set tracks $key [list $track $low $high]
+        } else {
+            lappend pending [list $key $low $high]
+        }
+    }
+    foreach item [lsort -real -index 1 $pending] {
+        lassign $item key low high
+        set zone [lindex $key 1]
+        for {set track 0} {$track < 100} {incr track} {
+            set free 1
+            if {[dict exists $occupied [list $zone $track]]} {
+                foreach span [dict get $occupied [list $zone $track]] {
+                    if {$low < [lindex $span 1] + 0.8 && $high > [lindex $span 0] - 0.8} {set free 0; break}
+                }
+            }
+            if {$free} break
+        }
+        dict lappend occupied [list $zone $track] [list $low $high]
+        dict set tracks $key [list $track $low $high]
+    }
+    set track_count {bottom 0 channel 0 top 0}
+    dict for {key track} $tracks {
+        set zone [lindex $key 1]
+        dict set track_count $zone [expr {max([dict get $track_count $zone], [lindex $track 0] + 1)}]
+    }
+    return [dict create names $names units $units column_x $column_x gaps $gaps width $block_width \
+        terminals $terminals risers $risers tracks $tracks exits $exits \
+        rows $row_heights counts $track_count]
+}
+
+# Shared geometry of blocks that abut: the larger of each row and zone.
+proc block_geometry {plans} {
+    global detector_pitch detector_margin rail_height
+    set p 0.0; set n 0.0
+    set counts {bottom 0 channel 0 top 0}
+    foreach plan $plans {
+        set p [expr {max($p, [dict get $plan rows p])}]
+        set n [expr {max($n, [dict get $plan rows n])}]
+        foreach zone {bottom channel top} {
+            dict set counts $zone [expr {max([dict get $counts $zone], [dict get $plan counts $zone])}]
+        }
+    }
+    set zone_height {}
+    foreach zone {bottom channel top} {
+        dict set zone_height $zone [expr {[dict get $counts $zone] * $detector_pitch + 2 * $detector_margin}]
+    }
+    set y $rail_height
+    dict set geometry bottom $y
+    set y [expr {$y + [dict get $zone_height bottom]}]
+    dict set geometry n_bottom $y
+    set y [expr {$y + $n}]
+    dict set geometry channel $y
+    set y [expr {$y + [dict get $zone_height channel]}]
+    dict set geometry p_bottom $y
+    set y [expr {$y + $p}]
+    dict set geometry top $y
+    set y [expr {$y + [dict get $zone_height top]}]
+    dict set geometry height [grid [expr {$y + $rail_height}]]
+    return $geometry
+}
+
+proc track_y {geometry zone track} {
+    global detector_pitch detector_margin
+    grid [expr {[dict get $geometry $zone] + $detector_margin + ($track + 0.5) * $detector_pitch}]
+}
+
+proc via1_pad {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2_pad {x y} {
+    rect m2 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Taps run to the block's sides and the n tap to its edge, so those of abutting blocks merge.
+proc rail {width y0 y1 tap} {
+    set middle [expr {($y0 + $y1) / 2.0}]
+    if {$tap eq "n"} {
+        rect nsubdiff 0 [expr {$middle - 0.17}] $width $y1
+    } else {
+        rect psubdiff 0 [expr {$middle - 0.17}] $width [expr {$middle + 0.17}]
+    }
+    rect li 0.15 [expr {$middle - 0.085}] [expr {$width - 0.15}] [expr {$middle + 0.085}]
+    rect ${tap}subdiffcont 0.25 [expr {$middle - 0.085}] [expr {$width - 0.25}] [expr {$middle + 0.085}]
+    rect viali 0.25 [expr {$middle - 0.085}] [expr {$width - 0.25}] [expr {$middle + 0.085}]
+    rect m1 0 $y0 $width $y1
+}
+
+# DRAW
+# Returns the via landings {net x y} in the block's coordinates.
+proc draw_block {name plan geometry} {
+    global rail_height
+    set width [dict get $plan width]
+    set height [dict get $geometry height]
+    set gaps [dict get $plan gaps]
+    set tracks [dict get $plan tracks]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+
+    # Units hang from the channel: PMOS bottoms and NMOS tops meet its edges.
+    foreach column_units [dict get $plan units] cx [dict get $plan column_x] {
+        foreach item $column_units {
+            lassign $item polarity unit nets
+            lassign $unit cell outline
+            set origin_x [grid $cx]
+            if {$polarity eq "p"} {
+                set origin_y [grid [expr {[dict get $geometry p_bottom] - [lindex $outline 1]}]]
+            } else {
+                set origin_y [grid [expr {[dict get $geometry channel] - [lindex $outline 3]}]]
+            }
+            box position [um $origin_x] [um $origin_y]
+            getcell $cell child 0 0
+        }
+    }
+
+    # Stubs from every terminal to its track or rail; the PMOS and NMOS gates of a
+    # column join straight across the channel.
+    set column_index 0
+    foreach column_units [dict get $plan units] cx [dict get $plan column_x] {
+        set gate_ends {}
+        foreach item $column_units {
+            lassign $item polarity unit nets
+            lassign $unit cell outline left right gate
+            if {$polarity eq "p"} {
+                set origin_y [grid [expr {[dict get $geometry p_bottom] - [lindex $outline 1]}]]
+            } else {
+                set origin_y [grid [expr {[dict get $geometry channel] - [lindex $outline 3]}]]
+            }
+            lassign $nets drain gate_net source
+            foreach net [list $drain $source] point [list $left $right] {
+                set x [grid [expr {$cx + [lindex $point 0]}]]
+                set y [grid [expr {$origin_y + [lindex $point 1]}]]
+                if {$polarity eq "p"} {
+                    if {$net eq "VDD"} {
+                        set end [expr {$height - $rail_height / 2.0}]
+                    } else {
+                        set end [track_y $geometry top [lindex [dict get $tracks [list $net top]] 0]]
+                        via1_pad $x $end
+                    }
+                    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $end
+                } else {
+                    if {$net eq "VSS"} {
+                        set end [expr {$rail_height / 2.0}]
+                    } else {
+                        set end [track_y $geometry bottom [lindex [dict get $tracks [list $net bottom]] 0]]
+                        via1_pad $x $end
+                    }
+                    rect m1 [expr {$x - 0.115}] $end [expr {$x + 0.115}] $y
+                }
+            }
+            set x [grid [expr {$cx + [lindex $gate 0]}]]
+            set y [grid [expr {$origin_y + [lindex $gate 1]}]]
+            lappend gate_ends $y
+            if {[dict exists $tracks [list $gate_net channel]]} {
+                set ty [track_y $geometry channel [lindex [dict get $tracks [list $gate_net channel]] 0]]
+                via1_pad $x $ty
+                lappend gate_ends $ty
+            }
+        }
+        if {[llength $gate_ends] > 0} {
+            set x [grid $cx]
+            set low [tcl::mathfunc::min {*}$gate_ends]
+            set high [tcl::mathfunc::max {*}$gate_ends]
+            rect m1 [expr {$x - 0.13}] [expr {$low - 0.13}] [expr {$x + 0.13}] [expr {$high + 0.13}]
+        }
+        incr column_index
+    }
+
+    # Risers in the gaps
+    dict for {net riser} [dict get $plan risers] {
+        lassign $riser gap zones
+        set x [grid [lindex $gaps $gap]]
+        set ys {}
+        foreach zone $zones {
+            if {$zone eq "rail"} {
+                lappend ys [expr {$net eq "VDD" ? $height - $rail_height / 2.0 : $rail_height / 2.0}]
+            } else {
+                set ty [track_y $geometry $zone [lindex [dict get $tracks [list $net $zone]] 0]]
+                via1_pad $x $ty
+                lappend ys $ty
+            }
+        }
+        rect m1 [expr {$x - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+            [expr {$x + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+    }
+
+    # Tracks; those that exit run to the block's edge.
+    dict for {key track} $tracks {
+        lassign $track index low high
+        set ty [track_y $geometry [lindex $key 1] $index]
+        if {$low > 0.0} {set low [expr {$low - 0.16}]}
+        if {$high < $width} {set high [expr {$high + 0.16}]}
+        rect m2 $low [expr {$ty - 0.16}] $high [expr {$ty + 0.16}]
+    }
+    set landings {}
+    foreach exit [dict get $plan exits] {
+        lassign $exit net zone kind value
+        if {$kind ne "via"} continue
+        set x [grid [lindex $gaps $value]]
+        set ty [track_y $geometry $zone [lindex [dict get $tracks [list $net $zone]] 0]]
+        via2_pad $x $ty
+        lappend landings [list $net $x $ty]
+    }
+
+    # Rails, taps and the well
+    rail $width 0 $rail_height p
+    rail $width [expr {$height - $rail_height}] $height n
+    rect nwell -0.2 [expr {[dict get $geometry p_bottom] - 0.2}] [expr {$width + 0.2}] [expr {$height + 0.3}]
+    return $landings
+}
+
+# Plans before any block cell is opened, since planning makes the device cells.
+set flop_plan [plan_block XPFD.XFLOPA. $flop_columns $flop_exits]
+set reset_plan [plan_block XPFD. $reset_columns $reset_exits]
+set driver_plan [plan_block XPFD. $driver_columns $driver_exits]
+set drawn [lsort -unique [concat [dict get $flop_plan names] [dict get $reset_plan names] [dict get $driver_plan names]]]
+set wanted [lsort [lsearch -all -inline -not [dict keys $detector_devices] XPFD.XFLOPB.*]]
+if {$drawn ne $wanted} {error "detector columns miss or add devices"}
+set upper_geometry [block_geometry [list $flop_plan $reset_plan]]
+set driver_geometry [block_geometry [list $driver_plan]]
+
+snap internal
+set flop_landings [draw_block detector_flop $flop_plan $upper_geometry]
+set reset_landings [draw_block detector_reset $reset_plan $upper_geometry]
+set driver_landings [draw_block detector_drivers $driver_plan $driver_geometry]
+
+# Flop A sits left of the reset gates as drawn, flop B right of them mirrored, so the
+# two flops see the same wiring. The upper half is then turned over onto the drivers,
+# so the two halves share the VDD rail and one well.
+set flop_width [dict get $flop_plan width]
+set reset_width [dict get $reset_plan width]
+set upper_width [expr {2 * $flop_width + $reset_width}]
+set upper_height [dict get $upper_geometry height]
+set driver_height [dict get $driver_geometry height]
+cellname create detector_upper
+load detector_upper
+box values 0 0 0 0
+box position 0 0
+getcell detector_flop child 0 0
+box position [um $flop_width] 0
+getcell detector_reset child 0 0
+box position [um $upper_width] 0
+getcell detector_flop h child 0 0
+
+set upper_landings {}
+foreach landing $flop_landings {
+    lassign $landing net x y
+    lappend upper_landings [list $net $x $y]
+    set twin [string map {XPFD.Q1 XPFD.Q2 A B} $net]
+    lappend upper_landings [list $twin [expr {$upper_width - $x}] $y]
+}
+foreach landing $reset_landings {
+    lassign $landing net x y
+    lappend upper_landings [list $net [expr {$x + $flop_width}] $y]
+}
+
+# The swap column sits under the centre of the reset gates.
+set swap_x [lindex [dict get $driver_plan column_x] 16]
+set upper_x [grid [expr {$swap_x - $upper_width / 2.0}]]
+set left [expr {min(0.0, $upper_x)}]
+set right [expr {max([dict get $driver_plan width], $upper_x + $upper_width)}]
+set top [expr {$driver_height + $upper_height}]
+
+cellname create detector
+load detector
+box values 0 0 0 0
+box position 0 0
+getcell detector_drivers child 0 0
+box position [um $upper_x] [um $top]
+getcell detector_upper v child 0 0
+
+set landing_at {}
+foreach landing $driver_landings {
+    lassign $landing net x y
+    dict set landing_at $net [list $x $y]
+}
+foreach landing $upper_landings {
+    lassign $landing net x y
+    dict lappend upper_at $net [list [expr {$upper_x + $x}] [expr {$top - $y}]]
+}
+
+# PINS
+# Pins sit just outside the rails, where the core's stubs take them to its tracks.
+set pin_margin 0.35
+set outline_left [expr {$left - 3.0}]
+set outline_bottom -0.7
+set outline_top [expr {$top + 0.7}]
+set pins {}
+proc pin {net x y direction} {
+    global pins
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.21}] [expr {$x + 0.16}] [expr {$y + 0.21}]
+    lappend pins [list $net [list $x $y] $direction]
+}
+proc lead {x y0 y1} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.2}]
+}
+foreach net {A B RST1} {
+    lassign [lindex [dict get $upper_at $net] 0] x y
+    set pin_y [expr {$outline_top - $pin_margin}]
+    lead $x $y $pin_y
+    rect via2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
+    pin $net $x $pin_y up
+}
+foreach net {UPB UP SWAP DN DNB} {
+    lassign [dict get $landing_at $net] x y
+    set pin_y [expr {$outline_bottom + $pin_margin}]
+    lead $x $y $pin_y
+    rect via2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
+    pin $net $x $pin_y down
+}
+
+# Q1 and Q2 drop from the flops to the swap gates and turn over the shared rail.
+foreach net {XPFD.Q1 XPFD.Q2} {
+    lassign [lindex [dict get $upper_at $net] 0] x0 y0
+    lassign [dict get $landing_at $net] x1 y1
+    lead $x0 $y0 $driver_height
+    lead $x1 $driver_height $y1
+    rect m3 [expr {min($x0, $x1) - 0.2}] [expr {$driver_height - 0.2}] [expr {max($x0, $x1) + 0.2}] [expr {$driver_height + 0.2}]
+}
+
+# The rails run out to the left, where the supply pins are.
+rect m1 [expr {$outline_left + 0.5}] 0 0.5 $rail_height
+rect m1 [expr {$outline_left + 1.5}] [expr {$driver_height - $rail_height}] 0.5 [expr {$driver_height + $rail_height}]
+rect m1 [expr {$outline_left + 0.5}] [expr {$top - $rail_height}] [expr {$upper_x + 0.5}] $top
+foreach {net y direction x} [list VSS [expr {$rail_height / 2.0}] down [expr {$outline_left + 0.8}] \
+        VDD $driver_height down [expr {$outline_left + 1.8}] \
+        VSS [expr {$top - $rail_height / 2.0}] up [expr {$outline_left + 0.8}]] {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    pin $net $x $y $direction
+}
+
+set detector_nets {}
+set detector_terminals {}
+foreach item $pins {
+    lassign $item net position direction
+    lappend detector_terminals [list [llength $detector_nets] $position $direction]
+    lappend detector_nets $net
+}
+set detector_cell [list detector [list $outline_left $outline_bottom [expr {$right + 0.5}] $outline_top] $detector_terminals]
+dict set units XPFD [list detector 0 0 $detector_nets 1]
 
 # PLACEMENT
 snap internal
@@ -460,6 +1030,8 @@ dict for {net xs} $net_x {
 # The units sit in the middle row of a 3-row array, the units around them are dummies
 # with the top plate tied to the bottom plate. Every bottom plate is on one metal 3
 # sheet (VSS). V1 leaves on metal 4 in the gap above the middle row, clear of the dummies.
+# C1 sits left of the pump's output switches (row 2), so they reach it over a few micrometres.
+set c1_row 2
 lassign $mim_nets top_net bottom_net
 if {$top_net ne "V1" || $bottom_net ne "VSS"} {error "C1 is not between V1 and VSS"}
 set columns [expr {$mim_units + 2}]
@@ -467,7 +1039,7 @@ set pitch_x 10.61
 set pitch_y 9.75
 set array_right [expr {$device_x0 - 4.0}]
 set array_x [grid [expr {$array_right - 4.805 - ($columns - 1) * $pitch_x}]]
-set array_y [grid [expr {[dict get $track_y 0 up V1] - 1.5 * $pitch_y}]]
+set array_y [grid [expr {[dict get $track_y $c1_row up V1] - 1.5 * $pitch_y}]]
 for {set column 0} {$column < $columns} {incr column} {
     for {set row 0} {$row < 3} {incr row} {
         set cx [grid [expr {$array_x + $column * $pitch_x}]]
@@ -486,15 +1058,15 @@ set sheet_bottom [expr {$array_y - 4.075}]
 set sheet_top [expr {$array_y + 2 * $pitch_y + 4.075}]
 rect m3 [expr {$array_x - 4.805}] $sheet_bottom $sheet_right $sheet_top
 
-# The strap sits level with V1's track above the pump row, which is extended to meet it.
+# The strap sits level with V1's track above the DN switches, which is extended to meet it.
 set strap_y [expr {$array_y + 1.5 * $pitch_y}]
 set exit_x [expr {$sheet_right + 1.2}]
 rect m4 [expr {$array_x + $pitch_x - 1.0}] [expr {$strap_y - 0.4}] [expr {$exit_x + 0.4}] [expr {$strap_y + 0.4}]
 rect via3 [expr {$exit_x - 0.16}] [expr {$strap_y - 0.16}] [expr {$exit_x + 0.16}] [expr {$strap_y + 0.16}]
-dict lappend track_span [list 0 up V1] [expr {$exit_x - 0.2}]
+dict lappend track_span [list $c1_row up V1] [expr {$exit_x - 0.2}]
 
 # The sheet meets the VSS track of the same zone, which is extended to it.
-set vss_key {0 up VSS}
+set vss_key [list $c1_row up VSS]
 set vss_y [dict get $track_y {*}$vss_key]
 if {$vss_y < $sheet_bottom + 0.5 || $vss_y > $sheet_top - 0.5} {error "the VSS track misses the C1 sheet"}
 dict lappend track_span $vss_key $sheet_right

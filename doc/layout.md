@@ -1,24 +1,25 @@
 # Stage 1 core layout
 
-The stage 1 core (phase detector, charge pump, C1 and comparators L, M and H) is drawn by layout/stage1_core.tcl, a Magic script that places the kit's device generators and wires them on named tracks. The script reads its devices and nets from the schematic's netlist (build/xschem/stage1_core.spice), so a size changed in the schematic is drawn without an edit here. `make layout` draws build/layout/stage1_core.gds and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. scripts/layout_png.py renders doc/stage1_core_layout.png.
+The stage 1 core (phase detector, charge pump, C1 and comparators L, M and H) is drawn by layout/stage1_core.tcl, a Magic script that places the kit's device generators and wires them on named tracks. The script reads its devices and nets from the schematic's netlist (build/xschem/stage1_core.spice), so a size changed in the schematic is drawn without an edit here. The pump and comparators are placed in rows by the script, and the detector is drawn by hand as a compact cell. `make layout` draws build/layout/stage1_core.gds and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. scripts/layout_png.py renders doc/stage1_core_layout.png.
 
 ![stage 1 core](stage1_core_layout.png)
 
 ## Floorplan
 
-Every finger is drawn as its own single-finger device inside its own guard ring, and the rings tie the wells and the substrate. A multi-finger device becomes parallel units, which LVS merges again. The rows hold one polarity each, so one well covers a PMOS row. From the bottom:
+Outside the detector every finger is drawn as its own single-finger device inside its own guard ring, and the rings tie the wells and the substrate. A multi-finger device becomes parallel units, which LVS merges again. The rows hold one polarity each, so one well covers a PMOS row. From the bottom:
 
 | row | content |
 |---|---|
-| 1 | pump NMOS: DN switches next to C1, cascodes, the NMOS mirror, the two res_high_po bias resistors |
-| 2 | pump PMOS: UP switches next to C1, cascodes, the PMOS mirror |
-| 3, 4 | detector flops A and B mirrored about the reset gates, NMOS then PMOS |
-| 5, 6 | detector UP and DN drivers mirrored about the swap gates, NMOS then PMOS |
-| 7, 8 | comparators L, M and H side by side, NMOS then PMOS |
+| 1 | pump NMOS: cascodes, the NMOS mirror, the two res_high_po bias resistors |
+| 2 | pump PMOS: cascodes, the PMOS mirror |
+| 3 | pump DN switches (XM6, XM5) |
+| 4 | pump UP switches (XM16, XM17) |
+| 5 | phase detector, drawn by hand (below) |
+| 6, 7 | comparators L, M and H side by side, NMOS then PMOS |
 
-C1 sits left of the pump rows, so the pump's output switches reach it over a few micrometres.
+The four output switches of the pump have rows of their own right under the detector, so UP, UPB, DN and DNB reach their gates without crossing the tall mirror and resistor rows. C1 sits left of the switch rows, so V1 reaches the switches over a few micrometres.
 
-Wiring uses four layers in fixed roles:
+Outside the detector, wiring uses four layers in fixed roles:
 
 - metal 1 is the generators' own, plus via pads;
 - metal 2 is one straight vertical stub per terminal: drain, source and ring upwards, gate downwards;
@@ -27,10 +28,41 @@ Wiring uses four layers in fixed roles:
 
 V1 has its own riser at the left edge with an empty slot on each side, away from the detector's risers. Ports are labelled on metal 3 at the left end of their first track.
 
+## Detector
+
+The detector is built from blocks of device columns. A block has a PMOS row over an NMOS row, with the gate contacts of both facing the channel between them, and a column holds a PMOS and an NMOS that share their gate net, joined straight across the channel. The devices have no guard rings of their own: a p tap under the VSS rail along the block's lower edge and an n tap under the VDD rail along its upper edge tie the substrate and the well. Inside a block metal 1 runs only vertically (terminal stubs, and risers in the gaps between columns) and metal 2 only horizontally, on tracks in three zones: above the PMOS row, in the channel and below the NMOS row. Metal 3 joins the blocks and leads to the detector's pins at its upper and lower edges, where the core's stubs take over.
+
+| block | columns, left to right |
+|---|---|
+| flop | M3, M1 with M4, M2 with M6, M5 with M7, M5, M8 with M9, M8, M10 with M11 |
+| reset | NOR input Y1, inverter R0 to RB, inverter RB to R, NOR input Y2 |
+| drivers | UPB, UP, DNB and DN drivers, the U3 and D3 inverters, the U2 and D2 pass gates, the U1 and D1 inverters, then the swap gates around the SWAP inverter |
+
+The flop is drawn once. Flop A is placed as drawn left of the reset gates and flop B mirrored on their right, so the two flops see the same wiring, and Y, R and RST1 leave each flop on the same three channel tracks, which run through the reset block. In the flop X stays within three adjacent columns and Y within the middle, since both are dynamic. This upper half is turned over onto the driver block, so both share the VDD rail and one well, and Q1 and Q2 drop to the swap gates over the shared rail. The output drivers sit at the left end of the driver block, right above the pump switches. A PMOS wider than 2.1 um in the upper half, or wider than 3 um in the driver block, is drawn as two parallel units, so the rows stay low.
+
+Wiring of the detector's nodes in the extracted netlist (capacitance to every other net):
+
+| node | flop A side | flop B side | before this drawing |
+|---|---|---|---|
+| X | 5.9 fF | 6.0 fF | 12.5 and 13.5 fF |
+| Y | 10.8 fF | 10.9 fF | 20.3 and 23.4 fF |
+| Q | 15.6 fF | 15.0 fF | 35.5 and 40.9 fF |
+| XP | 1.1 fF | 1.1 fF | 2.8 and 3.4 fF |
+| YN | 2.1 fF | 2.1 fF | 4.6 and 4.4 fF |
+| A, B | 2.3 fF | 2.7 fF | 6.6 and 7.5 fF |
+
+| output | UP | UPB | DN | DNB |
+|---|---|---|---|---|
+| wiring | 7.6 fF | 9.0 fF | 12.6 fF | 11.2 fF |
+| before this drawing | 20.5 fF | 17.3 fF | 39.1 fF | 33.7 fF |
+
+Moving the pump switches lengthened the pump's inner nodes a little: SN carries 10.8 fF (was 7.3 fF) and SP 18.3 fF (was 15.4 fF).
+
 ## Matching
 
 | structure | order | note |
 |---|---|---|
+| detector flops A and B | one drawn flop, B mirrored about the detector's centre line | Y, R and RST1 on shared tracks through the reset gates |
 | NMOS mirror (XM2, XM3, XM7, XM8, XM9), 16 units of W 4, L 2.5 | D 7 3 8 9 3 9 3 2 8 3 7 3 8 7 3 9 D | XM3 on the row's centre; XM7, XM8 and XM9 within 0.2 unit pitch of it; XM2 has one unit |
 | PMOS mirror (XM12, XM13, XM14), 10 units, L 3 | D 14 12 14 13 14 14 13 14 12 14 D | mirror-symmetric, one centroid for all three |
 | comparator input pair (XM2, XM3), each as two units of W 1 | D A B B A D | in each of the three comparators |
@@ -40,29 +72,30 @@ D is a dummy with every terminal on its rail, which LVS drops. The gate-charge d
 
 ## Results
 
-Run of `signoff run signoff/lasmir_stage1.toml` on 2026-12-20 (verdict SIGNOFF OPEN, the droop row at ss on the pending list) on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1.
+Run of `signoff run signoff/lasmir_stage1.toml -j 2` on 2026-12-21 on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1. DRC, LVS, extraction, the droop row at tt, ss and ff and the planted fault (C1 unit left as a dummy, caught by LVS) passed. The verdict was SIGNOFF FAIL only because the pending row of the droop at ss no longer has anything under it.
 
 | check | result |
 |---|---|
 | DRC (KLayout deck and Magic full rules) | no violation |
 | LVS | 155 devices and 19 ports match |
-| area (stage1_core.area_um2) | 49,162 um2 |
-| wiring capacitance (stage1_core.wiring_fF) | 1,633 fF |
+| area (stage1_core.area_um2) | 41,102 um2 |
+| wiring capacitance (stage1_core.wiring_fF) | 1,439 fF |
 
 The droop bench (benches/droop_core.sp) runs two copies of the extracted core with the project's follower and delay unit as bench parts. One gets a pair one tap delay apart, the other a zero pair from a second driver on the same source, and the unit is the difference of their steps, so a detector offset is not taken for residual charge. A unit of zero or less makes the figure fail.
 
 | corner | one-tap step | zero-pair step | unit | droop over one cycle | droop, share of the unit |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 25.0 mV | 10.8 mV | 14.2 mV | -0.08 mV | 0.58% |
-| ss, 1.62 V, -40 C | 37.4 mV | 153.0 mV | -115.6 mV | 2.29 mV | fails (detector misfires) |
-| ff, 1.98 V, 125 C | 24.4 mV | 10.8 mV | 13.6 mV | -0.05 mV | 0.38% |
+| tt, 1.8 V, 27 C | 16.0 mV | 0.67 mV | 15.3 mV | 0.017 mV | 0.11% |
+| ss, 1.62 V, -40 C | 19.9 mV | 0.84 mV | 19.1 mV | 0.022 mV | 0.12% |
+| ff, 1.98 V, 125 C | 15.8 mV | 1.59 mV | 14.2 mV | 0.020 mV | 0.14% |
 
-On the schematic the zero pair steps V1 by 0.6 mV at tt (`signoff sim ... droop --corner tt --schematic` with the zero-pair driver on both inputs).
+On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21).
+
+At ss the precharge of X is not finished when the pair arrives 1 ns after RST1 falls: X stands at 1.14 V in both flops, and Y falls 92 ps after A and 72 ps after B. The 20 ps between the flops comes from the bench, whose A also drives the second core and the delay unit (the schematic shows 9 ps at tt). The detector fires correctly, so the precharge devices keep their size.
 
 ## Open
 
-- The extracted detector is not usable yet. Its inner nodes carry 3 to 40 fF of wiring against the 1 to 3 fF that the schematic once estimated, and the zero pair leaves an offset of about 0.8 unit at tt and ff. At ss the zero pair steps V1 by 153 mV: flop B's Y falls 0.8 ns after flop A's and its Q rises only as the reset arrives, so DN never fires. Each flop's X node is precharged through two 0.84 um hvt PMOS in series after RST1 falls, and with 12 to 13 fF of wiring it is still charging when the edges arrive 1 ns later. The droop row of the core therefore fails at ss, and the converter benches of signoff/lasmir.toml still run the schematic core (lasmir.toml gives it no layout).
-- Mirroring the detector's A and B halves about the reset gates, and the UP and DN drivers about the swap gates, moved the offset at tt only from 11.5 to 10.8 mV, so track lengths are not the cause.
-- The script places every device from the netlist in rows and wires each net on its own tracks, which spreads the detector over two row pairs 100 um wide. The detector needs to be drawn by hand as two mirrored flop cells with shared diffusions and local metal 1, and its X precharge needs a look at ss with that wiring.
-- Separate guard rings per finger, no shared diffusion and no shields make the core large (49,292 um2) and its wiring heavy.
+- X and Y carry about 6 and 11 fF of wiring, above the 3 fF aimed for. Most of it is the metal 1 riser that joins the drains above and below across both rows, and the gate poly and contact strips of the devices. Wider gaps between columns raised X to 6.9 fF, so coupling to the neighbouring stubs is not the main part. A flop with shared diffusions would need devices drawn without the kit's generators.
+- V1 carries 59 fF of wiring, about a quarter of C1, which lowers the unit step.
+- Separate guard rings per finger outside the detector make the pump and comparator rows large.
 - Wire resistance is not extracted, and antenna rules are not run.
