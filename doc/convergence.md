@@ -30,4 +30,6 @@ An earlier comparison in this note used a reference recorded before the edge sel
 
 ## Wake-up
 
-The wake-up record (51 cycles from ENABLE at 10 ns, FB at 8.48 measured tap delays) at tt gave 619.5 ns at reltol 3e-3 in 2,171 s of analysis, and 619.5 ns at reltol 1e-3 in 3,524 s (runs of 2026-12-20, schematic, machine loaded). The figure is VALID's rise in both, because V1 and V2 stayed in their bands from HOLD's end on. The V1 samples themselves differ: at 3e-3 V1 drifted steadily from -9 to -40 mV after HOLD fell, while at 1e-3 it moved between -15 and +2 mV with D1 = 2 every few cycles, which again shows the looser tolerance adding charge to C1. The wake-up bench therefore keeps 3e-3 for its figure only, and no V1 figure is taken from it. The ff comparison was not run.
+The wake-up record (51 cycles from ENABLE at 10 ns, FB at 8.48 measured tap delays) at tt gave 619.5 ns at reltol 3e-3 in 2,171 s of analysis, and 619.5 ns at reltol 1e-3 in 3,524 s (runs of 2026-12-20, schematic, machine loaded). The figure is VALID's rise in both, because V1 and V2 stayed in their bands from HOLD's end on. The V1 samples themselves differ: at 3e-3 V1 drifted steadily from -9 to -40 mV after HOLD fell, while at 1e-3 it moved between -15 and +2 mV with D1 = 2 every few cycles, which again shows the looser tolerance adding charge to C1. The wake-up bench therefore keeps 3e-3 for its figure only, and no V1 figure is taken from it.
+
+At ff, 1.98 V, 125 C the same record gave 619.5 ns at reltol 3e-3 in 1,302 s of one core and 619.4 ns at reltol 1e-3 in 1,955 s (runs of 2026-12-21 on commit dae2d33, schematic, three to eight simulators on the machine). Again both figures are VALID's rise. At 3e-3 V1 settled 23 to 27 mV below VREF and stayed there, while at 1e-3 it climbed from -14 to +3 mV over nine to eleven cycles and dropped back as H removed a second unit. V2 ran alike in both. No wake-up run at reltol 1e-4 was made, at either corner.

@@ -140,5 +140,6 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The droop bench of the extracted core read 0.09% at tt on a unit step of 43.6 mV, three times the schematic's. Cause: the bench took the whole one-tap step as the unit, and the extracted detector adds an offset of about 0.8 unit (a zero pair steps V1 by 10.8 to 11.5 mV) that the schematic does not have (0.6 mV). Fix: the bench runs a second core on a zero pair and takes the difference, and a unit of zero or less fails the row.
 - At ss the extracted detector misfires: a zero pair steps V1 by 153 mV. Flop B's Y falls 0.8 ns after flop A's and its Q rises only as the reset arrives, so DN never fires. Each flop's X node is precharged through two 0.84 um hvt PMOS in series once RST1 falls, and with 12 to 13 fF of wiring it is still charging when the edges come 1 ns later. Mirroring the detector's halves in the rows did not help (offset 11.5 to 10.8 mV at tt). With the smaller pump switches the same layout stepped V1 by 201 mV on a zero pair at ss. Fix: the detector is drawn by hand as blocks of device columns with local metal 1 and 2, one flop drawn once and placed mirrored for B. X and Y fell to about 6 and 11 fF, and the zero pair at ss to 25.7 mV. The precharge devices keep their size: X reaches 1.14 V in both flops when the pair arrives.
 - The hand-drawn detector still stepped V1 by 25 mV on a zero pair at tt and ss. Cause: DN and DNB ran 25 to 28 fF of wire to the switch gates below the tall resistor row, against about 12 fF for UP and UPB. Removing only those four wires' capacitance from the extracted deck brought the step to -0.4 mV at tt. Fix: the four pump switches have rows of their own under the detector, with the drivers right above them. The zero pair now steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff, and the droop row is met at all three (0.11, 0.12 and 0.14%, signoff/lasmir_stage1.toml run of 2026-12-21, extracted).
+- The extracted core is not yet fit for the converter benches. The gain bench (benches/gain.sp at reltol 1e-3, 2026-12-21) reads the offset c as 0.73, 0.25 and 0.69 unit at tt, ss and ff on the extracted core against 0.05, -0.19 and 0.06 on the schematic, and the unit falls from 20.1 to 15.9 mV at tt. The schematic's detector and pump carry no wiring, so its zero pair steps V1 by -3.05 mV at tt where the drawn one steps it by +0.67 mV, and V1's 59 fF of wiring lowers the unit. The gain bench's c lay 0.42 to 0.52 unit below the transfer bench's on the earlier circuit, so the extracted core would put c near 1.1 at tt and ff, above the plan's 0.7. Not fixed: path B's P0 delay has to be set on the extracted core, and the converter benches keep the schematic core until then.
 - The core's droop bench fed both slices, the one-tap slice and the zero-pair slice, from one pump mirror and one follower mirror, so each pump and follower ran on half its current and the schematic core read a unit of 10.1 mV at ff against 18.8 mV. Fix: each slice has its own mirror devices (ff, 1.98 V, 125 C: droop 0.14% of 18.8 mV, schematic). The extracted figures above came from the halved bench. The stage 1 benches now share one include for supplies, drivers and references.
 - While checking the droop measure, signoff judged a droop row met with -2.87% at ss (a negative unit), although its help says a lone maximum met only by a negative value fails. The bench now fails such a unit itself.
