@@ -43,12 +43,12 @@ xmp a enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 
 * FLIP-FLOP
 * Master-slave, transparent master while ck is low, so q follows d at ck's rising edge.
-* r high clears q whatever the clock. The master's NAND holds its output high during the clear,
-* so a transparent slave also stores the cleared state and q stays low after release.
-.subckt seq_dffr d ck r q vdd vss
+* r high clears q whatever the clock, and rb is its complement, which every flip-flop takes
+* from the enable chain. The master's NAND holds its output high during the clear, so a
+* transparent slave also stores the cleared state and q stays low after release.
+.subckt seq_dffr d ck r rb q vdd vss
 xckb ck ckb vdd vss seq_inv
 xck ckb cki vdd vss seq_inv
-xrb r rb vdd vss seq_inv
 xt1 d m1 ckb cki vdd vss seq_tg
 xn1 m1 rb m2 vdd vss seq_nand2
 xi1 m2 m1f vdd vss seq_inv
@@ -74,10 +74,10 @@ xrf1 refn refg VDD VSS seq_inv
 * phase state
 * s1 and s2 take REF at CLK4's falling edges, r1 and r2 copy them at the rising edges.
 * Both pairs count in Gray code, so every decode below changes on one edge only.
-xs1 refg ckn ENB s1 VDD VSS seq_dffr
-xs2 s1 ckn ENB s2 VDD VSS seq_dffr
-xr1 s1 ck ENB r1 VDD VSS seq_dffr
-xr2 s2 ck ENB r2 VDD VSS seq_dffr
+xs1 refg ckn ENB EN s1 VDD VSS seq_dffr
+xs2 s1 ckn ENB EN s2 VDD VSS seq_dffr
+xr1 s1 ck ENB EN r1 VDD VSS seq_dffr
+xr2 s2 ck ENB EN r2 VDD VSS seq_dffr
 xs1i s1 s1b VDD VSS seq_inv
 xs2i s2 s2b VDD VSS seq_inv
 xr1i r1 r1b VDD VSS seq_inv
@@ -130,15 +130,15 @@ xrs1 p1n p3n EN RST1 VDD VSS seq_nand3 wn=1.68 wp=2.35
 * WAKE COUNTER
 * Ripple count of OCLK edges. Bit 4 ends HOLD and stops the count by gating its clock.
 xwc0 OCLK w4b wck VDD VSS seq_nand2
-xwb0 w0b wck ENB w0 VDD VSS seq_dffr
+xwb0 w0b wck ENB EN w0 VDD VSS seq_dffr
 xwi0 w0 w0b VDD VSS seq_inv
-xwb1 w1b w0b ENB w1 VDD VSS seq_dffr
+xwb1 w1b w0b ENB EN w1 VDD VSS seq_dffr
 xwi1 w1 w1b VDD VSS seq_inv
-xwb2 w2b w1b ENB w2 VDD VSS seq_dffr
+xwb2 w2b w1b ENB EN w2 VDD VSS seq_dffr
 xwi2 w2 w2b VDD VSS seq_inv
-xwb3 w3b w2b ENB w3 VDD VSS seq_dffr
+xwb3 w3b w2b ENB EN w3 VDD VSS seq_dffr
 xwi3 w3 w3b VDD VSS seq_inv
-xwb4 w4b w3b ENB w4 VDD VSS seq_dffr
+xwb4 w4b w3b ENB EN w4 VDD VSS seq_dffr
 xwi4 w4 w4b VDD VSS seq_inv
 xho0 w4 HOLD VDD VSS seq_inv wn=0.84 wp=2.35
 

@@ -78,6 +78,12 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - Power-down current at ff, 1.98 V, 125 C is 63 uA. Cause: off-state leakage of minimum-length pfet_01v8, 224 nA per micrometre there against 1.2 nA for pfet_01v8_hvt, spread over every block; the bias outputs IB1 to IB5 also float near 0.4 V and leave the mirrors partly on. Clamps on IB1 to IB5 and on IBIAS lowered the total by only 2 uA and made the active run's operating point come out with ENABLE at mid-rail, so they were taken out. Not fixed: the logic PMOS that sit off in power-down need hvt or a longer channel.
 - The IBIAS pin rose to 38 V in power-down, because the bench's 10 uA source drives a pin whose diode is switched off. Not fixed: a clamp from IBIAS to VSS driven by ENB.
 
+## Simulation cost
+
+- A converter cycle at tt cost 40.0 s of one core at reltol 1e-3 and 63.2 s at 3e-4 (four cycles at 8.48 taps, 2,047 transistors, about 1,070 and 1,735 accepted time points a cycle). Device loading takes 73% of the analysis, and the P0 and P2 launches and returns hold about 800 of the points. Removing every dummy load (11% of the devices) made each iteration about 12% cheaper, so the cost follows the transistor count, because the kit's transistor subcircuit copies its models into every instance.
+- Fixed capacitors in place of the latch gates and switch drains behind the dummy loads (62 devices fewer) kept every unit delay within 0.03 ps but added 4.5% time points and iterations, and stopping the P2 launch after tap 16 (unit 17 as a NAND with LREF) left the points in the P2 windows unchanged, since the replica and taps 1 to 16 set the step there. Both were dropped. The sequencer's flip-flops take the clear's complement from the enable chain instead of building their own (18 devices fewer), which moved no phase edge by 1 ps at tt or ss (benches/review/sequencer.sp) and saved about 1.5%. Sharing the flip-flops' clock inverters moved edges by 3 to 25 ps and was dropped.
+- A hand-written copy of the delay unit came out 5 to 7 ps slower than the xschem cell, because the cell sets nrd=0 and nrs=0 and the kit's default adds source and drain resistance. Copies must carry the same parameters.
+
 ## Recombination
 
 - The plan's recombination Y = coarse + D1 - 2(D2 - D2') cancels stage 1's error only for a stage 2 that removes units alone. With the bipolar unit pump (plus or minus one unit, a two-unit step between decisions) and Cs/Cf = 1/2, stage 2's decision estimates stage 1's error as 2 - 4 D2. Fix: the output path weighs D2 by 4 (STAGE2_WEIGHT in rtl/lasmir_out.sv) and aligns coarse and D1 two captures behind D2, which the sequencer's timing sets (D2 is decided at 21.35 ns and captured at the next 12.2 ns). The difference-equation run of scripts/mash_alignment.py (in-band stimulus at 8.48 taps, Td = 180 ps) gives 0.076 ps rms over 400 kHz with the weight 2 and 0.032 ps with 4, and over 100 kHz 0.0063 ps against 0.0007 ps. Two captures of alignment gave the lowest figure of the three tried.
