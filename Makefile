@@ -9,7 +9,7 @@ LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain layout model-fft datasheet clean
+.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain late-flop layout model-fft datasheet clean
 
 all: netlist rtl
 
@@ -68,6 +68,11 @@ crossed-corners: netlist
 gain: netlist
 	$(PYTHON) scripts/spice_run.py benches/gain.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/gain/$(CORNER)
 	SIGNOFF_DIR=$(BUILD)/gain/$(CORNER) SIGNOFF_VDD=$(VDD) $(PYTHON) benches/gain_post.py
+
+# LATE SAMPLER FLOP
+# The edge select with flop 8 held on its tap boundary, then left unclocked.
+late-flop: netlist
+	$(PYTHON) scripts/spice_run.py benches/review/late_flop.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/late_flop/$(CORNER)
 
 # LAYOUT
 # Magic draws the stage 1 core from its netlist, and signoff runs DRC, LVS and extraction.

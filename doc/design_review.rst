@@ -111,12 +111,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At 45 s a converged cycle the CI work is about 630 core-minutes.
      - serious
      - 30 s a converged cycle, shorter wake record, gain bench on a line segment and stage 1, faults on short benches.
-     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. The wake record is 51 cycles and the transfer record 30. The CI run of commit 356ef4e took 62 minutes and about 410 core-minutes. The gain bench costs 9 minutes a sample and is out of CI.
+     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. Measured again on 2026-12-21 at 37.7 s at reltol 1e-3 and 60.9 s at 3e-4 with 2,029 transistors; the cost follows the transistor count (doc/design_notes.md, Simulation cost). The wake record is 51 cycles and the transfer record 30. The CI run of commit 356ef4e took 62 minutes and about 410 core-minutes. The gain bench costs 9 minutes a sample and is out of CI.
    * - 21
      - A gain ratio from single events can be off by 9%.
      - serious
      - D1 forced by the bench, increments averaged, the bench checked against the reference.
-     - benches/gain.sp rebuilt with D1 driven by the bench and FB placed from taps 8 and 9 of the same sample. reltol 1e-3 read +7.4% against +2.6% at the reference at tt, so the bench runs at the reference settings. With UP 1% above DN it read +3.6% against +2.6% (earlier deck). One mismatch sample at tt read -1.25%. The 16-sample runs were not made.
+     - benches/gain.sp rebuilt with D1 driven by the bench and FB placed from taps 8 and 9 of the same sample. reltol 1e-3 read +7.4% against +2.6% at the reference at tt, so the bench runs at the reference settings. With UP 1% above DN it read +3.6% against +2.6% (earlier deck). One mismatch sample at tt read -1.25%. With the smaller pump switches the sample without mismatch reads +0.25% at tt and +0.34% at ff (make gain, 2026-12-21), and at ss the bench's last cycle did not decide k = 8. The 16-sample runs were not made.
    * - 22
      - The per-corner table used planned tap delays and wrong units.
      - minor
@@ -136,4 +136,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A flop still unresolved when tap k+8 passes leaves B alone, and DN stays on for about 40 units.
      - minor
      - Bound the pulse to about two units.
-     - Not built, and the edge-select run on a tap boundary was not made; on the pending list.
+     - In P0 a late edge sensed on B drives A high through A's driver, now a NAND of X and that edge, with matching copies on B's driver. benches/review/late_flop.sp places FB on flop 8's boundary by bisection and also leaves flop 8 unclocked (runs of 2026-12-21, schematic). Before the change A came 2.12 and 12.74 tap delays after B at tt and ss with the flop on its boundary, and never before RST1 with the flop unclocked (36.5 and 16.8 units of DN). After it A comes 1.52 and 2.01 tap delays after B on the boundary and 1.87 and 2.01 with the flop unclocked. At tt the flop on its boundary resolves before B, so there the unclocked record is the one that exercises the bound. Not run at ff.

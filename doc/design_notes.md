@@ -14,6 +14,9 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - At ss, 1.62 V, -40 C stage 1 wound up at every interval (transfer runs of 2026-12-20): V1 reached 0.58 V above VREF in the first cycle and stayed there. Cause: the edge select's shared nodes (X of path A, Z of the B select, Y ahead of B) were restored high only through NMOS pass devices, which reach about VDD - 0.8 V there, below the following inverter's threshold, so the keepers never took over. A stayed high from the P0 edge until the next cycle and B from the start, so the P2 pair never fired and the PFD held one pump output on until reset. The same mechanism is the likely cause of the first circuit's wind-up at ss at 11.25 and 14.5 taps. Fix: every pass device and off copy on those nodes has a PMOS twin, so each select is a transmission gate. A 2.2-cycle run at ss at 1.5 taps then showed P2 pairs in every cycle and V1 between -22 and +54 mV.
 - Path A's shared node in the edge select left the operating point singular. Cause: the node has only its keeper while no gate is selected, and a stray wire capacitor was its only other element. Fix: the stray capacitor was removed, and benches start the node high.
 
+- A sampler flop still unresolved when tap k+8 had passed left B alone in P0, and DN stayed on until RST1. A first bound pulled the shared node X down from a late edge taken two delay-unit copies after B through a 0.42 um stack, and still left A 3.3 to 6.3 tap delays after B at ss. Cause: X carries 17 legs and falls slowly, and even a normal leg takes about 2.5 tap delays from tap to A. Fix: the late edge drives A directly, since A's driver is now a NAND of X and the late edge, gated to P0 by SELP2B, and B's driver carries matching copies. benches/review/late_flop.sp then reads A at most 2.01 tap delays after B at tt and ss. The added stages delay A and B alike by 8 to 13 ps in normal operation, and B minus A moves by 0.5 ps.
+- The late-flop bench found that sa_flop sets Q when clocked while RST is high, where doc/blocks.md says Q and QB stay low. It does no harm in the conversion cycle, since FRST falls before FB. Not fixed.
+
 ## Stage 1
 
 - The PFD risked a second pulse after reset. Cause: the RST-gated precharge device next to the internal node shared charge onto it. Fix: the clock-gated device sits next to the node and the RST-gated one at the rail.
