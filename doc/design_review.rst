@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With c negative, L is in ordinary use and stage 2's mean input reaches 0.9 unit at ff.
      - serious
      - c made positive by the P0 leg of path B.
-     - The transfer bench prints c at each interval. In the CI run of commit 356ef4e it was 0.54 to 0.60 unit at tt, 0.54 to 0.59 at ss and 0.29 to 0.35 at ff, and L never fired. The existing two inverters of the FBI leg set c; no extra delay was added. The 16-sample mismatch run at ff was not made.
+     - The transfer bench prints c at each interval. In the CI run of commit 356ef4e it was 0.54 to 0.60 unit at tt, 0.54 to 0.59 at ss and 0.29 to 0.35 at ff, and L never fired. The existing two inverters of the FBI leg set c; no extra delay was added. Once the pump switches were made small, those two inverters gave way to a gate load on LF, and the CI run of commit d227c83 read c as 0.52 to 0.56 unit at tt, 0.38 to 0.45 at ss and 0.52 to 0.54 at ff, with L never firing. On the extracted core the gain bench puts c about 0.7 unit higher at tt and ff (doc/design_notes.md). The 16-sample mismatch run at ff was not made.
    * - 18
      - The 24-code mean telescopes to x plus 4(D2[a] - D2[b+1])/24, up to 0.17 LSB.
      - serious
@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Power with comparators L and H and the output path exceeds 1.5 mW.
      - serious
      - Pump 2, Cs and Cf at half scale; bias trimmed; table rebuilt from the per-block currents.
-     - benches/block_current.py power at tt in the CI run of commit 393ff79: 1.429 mW with L and H and the power-down changes (1.397 mW before them, commit 356ef4e), by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure.
+     - benches/block_current.py power at tt in the CI run of commit 393ff79: 1.429 mW with L and H and the power-down changes (1.397 mW before them, commit 356ef4e), by block in the README. Pump 2, Cs and Cf are not halved yet, and the output path is not in the figure. The CI run of commit d227c83 read 1.428 mW.
    * - 20
      - At 45 s a converged cycle the CI work is about 630 core-minutes.
      - serious
      - 30 s a converged cycle, shorter wake record, gain bench on a line segment and stage 1, faults on short benches.
-     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. Measured again on 2026-12-21 at 37.7 s at reltol 1e-3 and 60.9 s at 3e-4 with 2,029 transistors; the cost follows the transistor count (doc/design_notes.md, Simulation cost). The wake record is 51 cycles and the transfer record 30. The CI run of commit 356ef4e took 62 minutes and about 410 core-minutes. The gain bench costs 9 minutes a sample and is out of CI.
+     - 45 s a cycle at reltol 1e-3 measured at tt with the machine half loaded and 85 s fully loaded (doc/convergence.md), against 30 s; not met. Measured again on 2026-12-21 at 37.7 s at reltol 1e-3 and 60.9 s at 3e-4 with 2,029 transistors; the cost follows the transistor count (doc/design_notes.md, Simulation cost). The wake record is 51 cycles and the transfer record 30. The CI run of commit 356ef4e took 62 minutes and about 410 core-minutes, and that of commit d227c83 71 minutes and about 360 core-minutes. The gain bench costs 9 minutes a sample and is out of CI.
    * - 21
      - A gain ratio from single events can be off by 9%.
      - serious

@@ -21,42 +21,42 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic, from the CI run of commit 393ff79 on 2026-12-20 (`.ci/run` on a fresh clone), unless the run column says otherwise. That run failed, for two reasons that the next commit lists or mends: pump_leak read -1.057% at ff, and `make signoff` did not draw the stage 1 GDS first, so signoff/lasmir_stage1.toml found no layout. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
+Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
 
 | figure | tt | ss | ff | limit | source | run |
 |---|---|---|---|---|---|---|
-| static transfer, error after one common offset (function_typical, function) | 0.033 LSB | 0.067 LSB | 0.058 LSB | 0.3 LSB | schematic | CI run |
-| static transfer, best-fit error (static_transfer) | 0.017 LSB | 0.033 LSB | 0.042 LSB | 0.3 LSB | schematic | CI run |
-| effective residual offset c over the five intervals | 0.60 to 0.64 unit | 0.76 to 0.84 unit | 0.17 to 0.23 unit | plan: 0.15 to 0.7 | schematic | CI run |
-| V1 beyond VT, largest over the intervals (project row stage1_range) | 1.08 units | 0.86 unit | 0.28 unit | 2 units | schematic | CI run |
-| tap delay in the converter | 106.8 ps | 163.2 ps | 94.7 ps | | schematic | CI run |
-| unit step on C1, and VT | 17.3 mV, 2.67 units | 21.9 mV, 1.90 units | 17.0 mV, 2.96 units | | schematic | CI run |
-| active power, transistors only | 1.429 mW | | | 1.5 mW | schematic | CI run |
-| power-down current | 0.014 uA | 0.021 uA | 1.13 uA | 10 uA | schematic | CI run |
-| integrator droop per cycle | 0.117% | 0.064% | 0.025% | 5% of the unit | schematic | CI run |
-| integrator droop per cycle, core alone | 0.58% | fails, detector misfires | 0.38% | 5% of the unit | extracted | signoff/lasmir_stage1.toml, 2026-12-20 |
-| stage 1 leak with the pump firing (project row pump_leak) | -0.28% | -0.007% | -1.057%, not met | within 1% | schematic | CI run |
-| follower phase margin | 74.7 deg | 85.5 deg | 74.0 deg | 60 deg | schematic | CI run |
-| integrator phase margin | 83.7 deg | 100.7 deg | 83.3 deg | 60 deg | schematic | CI run |
-| wake-up, ENABLE to first valid code | 619.6 ns | 619.9 ns | 750.5 ns | 1000 ns | schematic | CI run |
-| residual gain match | -1.25% (one mismatch sample); +2.6% without mismatch | not run | +3.4% without mismatch | 5% over 16 samples | schematic | make gain and one signoff sample, runs of 2026-12-20 before this change |
+| static transfer, error after one common offset (function_typical, function) | 0.025 LSB | 0.067 LSB | 0.025 LSB | 0.3 LSB | schematic | CI run |
+| static transfer, best-fit error (static_transfer) | 0.029 LSB | 0.058 LSB | 0.025 LSB | 0.3 LSB | schematic | CI run |
+| effective residual offset c over the five intervals | 0.52 to 0.56 unit | 0.38 to 0.45 unit | 0.52 to 0.54 unit | plan: 0.15 to 0.7 | schematic | CI run |
+| V1 beyond VT, largest over the intervals (project row stage1_range) | 0.95 unit | 0.72 unit | 1.13 units | 2 units | schematic | CI run |
+| tap delay in the converter | 106.8 ps | 163.3 ps | 94.7 ps | | schematic | CI run |
+| unit step on C1, and VT | 18.5 mV, 2.50 units | 23.0 mV, 1.81 units | 18.8 mV, 2.68 units | | schematic | CI run |
+| active power, transistors only | 1.428 mW | | | 1.5 mW | schematic | CI run |
+| power-down current | 0.015 uA | 0.019 uA | 1.12 uA | 10 uA | schematic | CI run |
+| integrator droop per cycle | 0.081% | 0.065% | 0.163% | 5% of the unit | schematic | CI run |
+| integrator droop per cycle, core alone | 0.114% | 0.117% | 0.138% | 5% of the unit | extracted | CI run, signoff/lasmir_stage1.toml |
+| stage 1 leak with the pump firing (project row pump_leak) | +0.050% | -0.080% | -0.172% | within 1% | schematic | CI run |
+| follower phase margin | 74.5 deg | 86.3 deg | 73.8 deg | 60 deg | schematic | CI run |
+| integrator phase margin | 83.7 deg | 93.0 deg | 83.3 deg | 60 deg | schematic | CI run |
+| wake-up, ENABLE to first valid code | 619.6 ns | 620.0 ns | 619.4 ns | 1000 ns | schematic | CI run |
+| residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
 | in-band time error | not built (needs the model) | | | 0.5 ps rms | | |
 | model agreement | not built | | | 0.15 LSB | | |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c at ss now lies above the plan's 0.7 unit, because the hvt drivers of path B are 11% weaker there. The residual gain bench is out of CI (see Simulation settings and cost). Power-down current at ff came down from 63.9 uA to 1.13 uA with hvt PMOS wherever a PMOS sits off while powered down (doc/design_notes.md, Power-down).
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c now lies inside the plan's range at every corner and interval. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 
 | block | active, tt (uA) | powered down, ff (uA) |
 |---|---|---|
-| sequencer | 51.7 | 0.19 |
-| delay line and replica | 198.4 | 0.07 |
+| sequencer | 51.7 | 0.18 |
+| delay line and replica | 198.1 | 0.07 |
 | sampler flops | 91.3 | 0.08 |
-| edge select | 37.4 | 0.03 |
+| edge select | 39.5 | 0.03 |
 | bias and references | 73.1 | 0.22 |
-| stage 1 | 142.8 | 0.20 |
-| stage 2 | 199.1 | 0.35 |
-| total | 793.7 (1.429 mW) | 1.13 |
+| stage 1 | 141.0 | 0.20 |
+| stage 2 | 198.6 | 0.34 |
+| total | 793.3 (1.428 mW) | 1.12 |
 
 The output path is co-simulated and draws no current in these figures.
 
@@ -92,6 +92,7 @@ Longer runs stay out of CI and record their results:
 | `make tap-sweep` | the transfer bench at ten intervals from 7.6 to 9.1 tap delays at tt, across both code boundaries of a tap (doc/tap_sweep.md) | about five hours of one core |
 | `make crossed-corners` | each block's shortest bench at the crossings of the ranges (doc/crossed_corners.md) | about 15 minutes |
 | `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
+| `make late-flop CORNER=tt` | the edge select with flop 8 on its tap boundary, then left unclocked: how long B stays alone | about 10 minutes of one core |
 
 The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification, and `signoff run signoff/lasmir_stage1.toml` the drawn stage 1 core on its own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
@@ -99,11 +100,13 @@ The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Magic
 
 The blocks, their ports and the conversion-cycle timing are in doc/blocks.md. Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` with the kit's xschemrc. The levels above them (delay line, stage 1, stage 2, sequencer, top) are hand-written SPICE in spice/. The output path is rtl/lasmir_out.sv. In the transistor benches it is co-simulated through ngspice's d_cosim with Icarus, so its current is not in the power and power-down figures.
 
-Stage 1 has three comparators on V1: M at VREF, H at VREF + VT and L at VREF - VT, with VT taken from the VREF string (46 mV at 1.8 V, 2.7 units at tt). D1 runs from -1 to 2 and is decoded once, M first, into four one-hot selects that choose the P2 pair's B leg from tap 7, 8, 9 or 10 and also enter the output path, so a bubble is read the same way by both. A one-bit stage 1 accepted only 0 to 1 unit of effective residual and wound up wherever the constant charges pushed the residual out of that range; the effective residual now has an offset c of 0.3 to 0.7 unit and a range of 0 to 2 units.
+Stage 1 has three comparators on V1: M at VREF, H at VREF + VT and L at VREF - VT, with VT taken from the VREF string (46 mV at 1.8 V, 2.7 units at tt). D1 runs from -1 to 2 and is decoded once, M first, into four one-hot selects that choose the P2 pair's B leg from tap 7, 8, 9 or 10 and also enter the output path, so a bubble is read the same way by both. A one-bit stage 1 accepted only 0 to 1 unit of effective residual and wound up wherever the constant charges pushed the residual out of that range; the effective residual now has an offset c of 0.38 to 0.56 unit over the corners and a range of 0 to 2 units.
 
 Three changes to the plan came out of the circuit. Stage 2's bipolar unit pump makes a two-unit step between its decisions, so D2 is weighed by 4 in the recombination, not 2, and the coarse code and D1 wait two captures for the D2 that carries their error (doc/design_notes.md, Recombination). Pump 2 dumps into a follower of VREF rather than into VREF itself. The edge select's shared nodes are driven through transmission gates, because NMOS passes could not restore them high at ss, 1.62 V, -40 C and the P2 pair never fired there.
 
-The stage 1 core (detector, pump, C1 and comparators L, M and H) is one xschem cell, xschem/stage1_core, whose detector and comparator are drawn from gate cells. layout/stage1_core.tcl draws it with the kit's Magic device generators, and doc/layout.md has the floorplan, the matching order and the checks. The layout is DRC and LVS clean, but its extracted detector leaves an offset of about 0.8 unit and misfires at ss, so the converter benches still run the schematic core.
+The stage 1 core (detector, pump, C1 and comparators L, M and H) is one xschem cell, xschem/stage1_core, whose detector and comparator are drawn from gate cells. layout/stage1_core.tcl draws it with the kit's Magic device generators, the detector by hand as blocks of device columns with its two flops mirrored, and doc/layout.md has the floorplan, the matching order and the checks. The layout is DRC and LVS clean, and the extracted core meets the droop row at every corner. The converter benches still run the schematic core, because on the extracted core the offset c rises by about 0.7 unit at tt and ff (doc/design_notes.md, Stage 1 core schematics and layout), and path B's P0 delay has to be set on the extracted core first.
+
+The pump switches are small (UP pair pfet_01v8 L 0.15 W 3, DN pair W 1), since their V1-dependent gate charge is what leaked C1 with the pump firing. A sampler flop that resolves after tap k+8 has passed no longer leaves B alone until RST1: in P0 a late edge sensed on B drives A, which bounds the pulse to about two tap delays (benches/review/late_flop.sp, `make late-flop`).
 
 The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept; they are maintained as schematics.
 
@@ -111,9 +114,9 @@ The design review of the plan and the tests or runs that cover each finding are 
 
 The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise, and the power benches solve with Sparse 1.3, with which their split-supply deck finds its operating point. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: all runs take the same D1 decisions, and the per-event steps of V1 differ by up to 0.067 unit at tt and 0.084 unit at ff, against the 0.02 unit that the plan asks. Reltol 3e-4 reaches 0.015 unit at tt and 0.027 unit at ff at 1.5 to 1.7 times the cost, so the settings are not shown converged, and the pending list says so.
 
-The whole converter has 2,050 transistors (scripts/device_count.py). A converter cycle at reltol 1e-3 costs 41 to 45 s of one core at tt with a few simulators on the machine and about 80 s with eight or more, against the plan's 30 s: the runs are memory-bound, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,030 time points, 600 of them in the four edges of the delay line (launch and return in P0 and P2).
+The whole converter has 2,043 transistors (scripts/device_count.py). A converter cycle at tt costs 37.7 s of one core at reltol 1e-3 and 60.9 s at 3e-4 (four cycles at 8.48 tap delays, runs of 2026-12-21 with 2,029 transistors and other simulators on the machine), against the plan's 30 s at converged settings. Device loading is 73% of the analysis, and the cost follows the transistor count, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,070 accepted time points at 1e-3, about 800 of them in the four edges of the delay line (launch and return in P0 and P2). Cheaper dummy loads and a P2 launch stopped after tap 16 saved nothing (doc/design_notes.md, Simulation cost).
 
-The CI run of commit 393ff79 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-20) took 65 minutes and about 450 core-minutes, counted from the simulators' CPU sampled every 30 s; up to 13 simulators ran at once and at least 3.3 GB stayed free. It ended with exit status 2 (SIGNOFF FAIL on both configurations, for the reasons under Results). The commit after it was not run through the whole CI: signoff/lasmir_stage1.toml on a fresh clone of it gave SIGNOFF OPEN, and signoff/lasmir.toml should give SIGNOFF OPEN on the figures above, since its only failures outside the pending list were pump_leak and the fault that relies on it, both now listed.
+The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21) took 71 minutes and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml. The simulators' CPU, sampled every 30 s, came to about 375 core-minutes, of which about 15 belong to two single-core runs outside CI (the crossed corners and the late-flop bench) that shared the machine in the first 12 minutes. Up to 15 simulators ran at once and at least 3.3 GB stayed free. The fifth transfer interval at tt started last and ran alone for the last 13 minutes or so.
 
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
@@ -124,15 +127,15 @@ The CI run of commit 393ff79 (`.ci/run` on a fresh clone beside a copy of shared
 | droop, leak, stability | short decks at each corner | 20 |
 ## Status
 
-The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn and passes DRC and LVS, but its extracted detector is not fit to replace the schematic yet, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
+The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-Not met, and on the pending list: the stage 1 leak at ff (-1.057% against 1%, since the leaves lost their estimated wire loads), the droop row of the extracted core at ss (the detector misfires), and the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI. Not built yet: the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the model and logic faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 41 to 85 s of one core against 30 s, a flop that resolves late still leaves an unbounded P0 pulse, and the offset c at ss sits above 0.7 unit.
+Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI (and whose ss run misses a decision). Not built yet: the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the model and logic faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power of 1.428 mW keeps the specification's 1.5 mW, but the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
-Two planted faults come with this change: pump 1 dumping into VREF, which pump_leak catches (with it the row read -7.9 to -2.6%), and a C1 unit left as a dummy in the layout script, which LVS catches.
+Two planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run), and a C1 unit left as a dummy in the layout script, which LVS catches.
 
 FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md, before this change).
 
-The crossed-corner runs of the short benches (doc/crossed_corners.md) passed at every crossing, before this change.
+The crossed-corner runs of the short benches (doc/crossed_corners.md, 2026-12-21) passed at 39 of 40 crossings. Stage 2 decided one D2 wrongly at ff, 1.98 V, -40 C on V2 1.78 mV below VREF, and at ff with high R and C its pump lowers V2 by only 3.5 mV a cycle, which the bench's verdict does not judge; the second was there before this change too. Both are on the pending list.
 
 ## Repository
 
