@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With 4 retiming units the select of a late tap opens after its tap, and a gate fed by an unresolved flop passes the wrong tap.
      - serious
      - 8 retiming units and an 8-unit replica; gate k opens on Q(k) and QB(k+1), both low until resolved.
-     - benches/review/edge_sweep.py at tt, FB stepped across taps 8 and 14 in 0.05-tap steps (42 points): every select opened at least 377 ps before its tap, and the A-to-B interval matched the residual within 0.0068 Td after one common offset. Not run at ss and ff.
+     - benches/review/edge_sweep.py at tt, FB stepped across taps 8 and 14 in 0.05-tap steps (42 points): every select opened at least 377 ps before its tap, and the A-to-B interval matched the residual within 0.0068 Td after one common offset. Run again at tt, ss and ff on commit 5073c74 (2026-12-21, schematic): selects at least 410, 536 and 392 ps before their taps, the interval within 0.0045, 0.0032 and 0.0026 Td of the residual, no thermometer fault.
    * - 2
      - Resets released one clock-to-output after the CLK4 edge that meets REF lose the early taps.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Path B started before the FB buffer, so the window shifted by the buffer delay.
      - serious
      - Path B starts at FBI, the flops' clock net, through a replica loaded like the line.
-     - benches/review/edge_sweep.py at tt, FB from 8.0 to 9.0 taps in 0.1-tap steps: fine slope 0.9975, step at the boundary -0.0022 LSB. Not run at ss and ff.
+     - benches/review/edge_sweep.py at tt, FB from 8.0 to 9.0 taps in 0.1-tap steps: fine slope 0.9975, step at the boundary -0.0022 LSB. Run again at tt, ss and ff on commit 5073c74 (2026-12-21, schematic): fine slope 0.9995, 0.9978 and 1.0008, step at the boundary -0.0003, -0.0011 and +0.0007 LSB. The whole-converter sweep across one tap (doc/tap_sweep.md) ran at tt only.
    * - 4
      - A stage 2 that only removes units rails, and a wrong sign doubles stage 1's error.
      - serious
