@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Resets released one clock-to-output after the CLK4 edge that meets REF lose the early taps.
      - serious
      - Every P3 action ends at CLK4's falling edge at 21.35 ns.
-     - benches/transfer.py at 1.5 taps at tt with CLK4 at -0.5, 0 and +0.5 ns against REF (--clk4-skew, runs of 2026-12-20, schematic): 24-code means of 3.000, 3.000 and 3.167, so no early tap was lost at either end of the allowed skew; the 0.17 LSB at +0.5 ns is one more -1/7 pair in the window of a code that sits on the tap-boundary case of row 13. The sequencer bench at tt (benches/review/sequencer.sp) puts the end of FRST at 22.27 ns and every other P3 action before it, 2.1 ns before REF. Not run at ss and ff.
+     - benches/transfer.py at 1.5 taps at tt with CLK4 at -0.5, 0 and +0.5 ns against REF (--clk4-skew, runs of 2026-12-20, schematic): 24-code means of 3.000, 3.000 and 3.167, so no early tap was lost at either end of the allowed skew; the 0.17 LSB at +0.5 ns is one more -1/7 pair in the window of a code that sits on the tap-boundary case of row 13. The sequencer bench at tt (benches/review/sequencer.sp) puts the end of FRST at 22.27 ns and every other P3 action before it, 2.1 ns before REF. At ff (runs of 2026-12-21 on commit 5073c74) the means read 3.167 at -0.5 ns and 3.125 at +0.5 ns, against 3.125 without skew in the CI run, so no early tap was lost. At ss the bench gave no figure: alone, the 1.5-tap interval held a single D1 value, so the unit could not be fitted at -0.5 ns, and at +0.5 ns a logic level was still changing at one of the bench's sampling times.
    * - 3
      - Path B started before the FB buffer, so the window shifted by the buffer delay.
      - serious
