@@ -112,7 +112,7 @@ The design review of the plan and the tests or runs that cover each finding are 
 
 ## Simulation settings and cost
 
-The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise, and the power benches solve with Sparse 1.3, with which their split-supply deck finds its operating point. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: all runs take the same D1 decisions, and the per-event steps of V1 differ by up to 0.067 unit at tt and 0.084 unit at ff, against the 0.02 unit that the plan asks. Reltol 3e-4 reaches 0.015 unit at tt and 0.027 unit at ff at 1.5 to 1.7 times the cost, so the settings are not shown converged, and the pending list says so.
+The converter benches run at reltol 1e-3 with device bypass and KLU (benches/converter.inc.sp); the wake-up bench adds reltol 3e-3, since its figure is VALID's rise, and the power benches solve with Sparse 1.3, with which their split-supply deck finds its operating point. doc/convergence.md keeps the converter deck at these settings against a reference at reltol 1e-4 without bypass, at tt and ff: all runs take the same D1 decisions, and the per-event steps of V1 differ by up to 0.067 unit at tt and 0.084 unit at ff, against the 0.02 unit that the plan asks. Reltol 3e-4 reaches 0.015 unit at tt and 0.027 unit at ff at 1.5 to 1.7 times the cost, so the settings are not shown converged, and the pending list says so. These comparisons were run on commit 06197cb, before the pump switches, path B's P0 delay, the late-flop bound and the sequencer changed, and were not repeated on the current circuit.
 
 The whole converter has 2,043 transistors (scripts/device_count.py). A converter cycle at tt costs 37.7 s of one core at reltol 1e-3 and 60.9 s at 3e-4 (four cycles at 8.48 tap delays, runs of 2026-12-21 with 2,029 transistors and other simulators on the machine), against the plan's 30 s at converged settings. Device loading is 73% of the analysis, and the cost follows the transistor count, because the kit's transistor subcircuit copies its 48 bin models into every instance (about 1 MB and 1.7 GB a run). A cycle has about 1,070 accepted time points at 1e-3, about 800 of them in the four edges of the delay line (launch and return in P0 and P2). Cheaper dummy loads and a P2 launch stopped after tap 16 saved nothing (doc/design_notes.md, Simulation cost).
 
