@@ -108,7 +108,7 @@ The stage 1 core (detector, pump, C1 and comparators L, M and H) is one xschem c
 
 The pump switches are small (UP pair pfet_01v8 L 0.15 W 3, DN pair W 1), since their V1-dependent gate charge is what leaked C1 with the pump firing. A sampler flop that resolves after tap k+8 has passed no longer leaves B alone until RST1: in P0 a late edge sensed on B drives A, which bounds the pulse to about two tap delays (benches/review/late_flop.sp, `make late-flop`).
 
-The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept; they are maintained as schematics.
+The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept. They are now drawn to be read and are maintained as schematics (doc/schematics.md).
 
 ## Simulation settings and cost
 
@@ -141,7 +141,7 @@ The crossed-corner runs of the short benches (doc/crossed_corners.md, 2026-12-21
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells and the gate cells of the detector and comparator |
+| xschem/ | leaf cells and the gate cells of the detector, comparator and edge select |
 | layout/ | Magic script of the stage 1 core |
 | spice/ | levels above the leaf cells |
 | rtl/ | output path |

@@ -47,6 +47,11 @@ SAMP and XFER are made non-overlapping by the sequencer. Nothing switches betwee
 | nor2_3_0p42 | A B Y VDD VSS | the detector's reset NOR of Y1 and Y2 |
 | transmission_gate_1_2 | X Y EN ENB VDD VSS | the detector's swap gates and its matched always-on pass gates |
 | inverter_3_1p5, inverter_0p84_0p42, inverter_hvt_2p8_1, inverter_hvt_2p8_2, inverter_hvt_4p2_1p5, inverter_hvt_5p6_0p84 | IN OUT VDD VSS | the detector's inverters, named by PMOS and NMOS width; hvt where the PMOS sits off while powered down |
+| select_gate | T Q QB SELP2B X L EN VDD VSS | one tap gate of the edge select: EN is high while Q and QB are high and SELP2B is high, and then L (T inverted) is passed onto the shared node X; L also leaves the cell for its off copy or P2 leg |
+| select_gate_end | T D SELP2B X L EN VDD VSS | the same gate with one flop input, for k = 0 (D is QB1) and k = 16 (D is Q16) |
+| select_gate_p2 | T Q QB SELP2 X L EN VDD VSS | the gate of k = 8 (T16), which SELP2 high also opens |
+| p2_select | SEL SELP2 L Z VDD VSS | one P2 leg of path B: with SEL and SELP2 high, L is passed onto RIN's shared node Z |
+| pass_gate_off | A VDD VSS | the drain load of a pass gate held off, on a leg node that drives no P2 leg |
 | ota_follower | IN OUT IB VDD VSS | five-transistor OTA in unity gain; IB takes 10 uA |
 | ota_folded | INP INN OUT IB VDD VSS | folded-cascode OTA, 80 uA in all; IB takes 10 uA |
 | bias | IBIAS EN ENB VREF VREFL VREFH IB1 IB2 IB3 IB4 IB5 VDD VSS | IBIAS: 10 uA from the bench into an NMOS diode; IB1 to IB5 each source 10 uA into a consumer's NMOS diode; VREF = VDD/2 and VREFH, VREFL = VREF +- VT from one res_high_po string with MIM decoupling; with EN low every branch is off |
