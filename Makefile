@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
@@ -9,7 +10,7 @@ LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain late-flop layout model-fft datasheet clean
+.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain late-flop layout model-fft model-review logic flow datasheet clean
 
 all: netlist rtl
 
@@ -87,9 +88,35 @@ $(LAYOUT_GDS): layout/stage1_core.tcl $(BUILD)/xschem/stage1_core.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1_core.tcl < /dev/null > $(BUILD)/layout/stage1_core.log 2>&1
 	@test -s $@ || { echo "magic drew no $@"; grep -i -A2 error $(BUILD)/layout/stage1_core.log; exit 1; }
 
-# NOT BUILT YET
-model-fft datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# MODEL
+# The corner's own supply and temperature unless VDD or TEMP is given on the command line.
+MODEL_POINT := $(if $(filter command line,$(origin VDD)),--vdd $(VDD)) $(if $(filter command line,$(origin TEMP)),--temp $(TEMP))
+
+model-fft: netlist
+	@mkdir -p $(BUILD)/model_fft/$(CORNER)
+	$(PYTHON) benches/model_fft.py --corner $(CORNER) $(MODEL_POINT) --out $(BUILD)/model_fft/$(CORNER) \
+	    | tee $(BUILD)/model_fft/$(CORNER)/model_fft.txt; exit $${PIPESTATUS[0]}
+
+# Review runs of the model: stage 2's sign at ss, its input offset at ff, the interval over a tap at tt.
+model-review:
+	for corner in tt ss ff; do $(MAKE) --no-print-directory model-fft CORNER=$$corner || exit 1; done
+	$(PYTHON) scripts/model_review.py --tt $(BUILD)/model_fft/tt/model_fft.txt --ss $(BUILD)/model_fft/ss/model_fft.txt \
+	    --ff $(BUILD)/model_fft/ff/model_fft.txt --out $(BUILD)/model_review
+
+# OUTPUT PATH LOGIC
+# The logic bench around the real-number model and the reset test, both in Icarus.
+logic:
+	$(PYTHON) benches/logic.py --out $(BUILD)/logic
+
+# OUTPUT PATH FLOW
+# The kit's stock OpenROAD flow through routing, then the slacks at the slow and fast corners.
+flow:
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) flow/run.py
+
+# DATASHEET
+# From the last sign-off run's tables in build/signoff.
+datasheet:
+	$(PYTHON) scripts/datasheet.py --build $(BUILD)/signoff --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@
 * sequencer's timing and its delay of tseq after CLK4. The selects change at tsel, where
 * comparator 1's outputs would, and the P2 pair of cycle n takes the B leg of D1 in pattern n.
 .param tref=24.39n tedge=60p tstart=5n tseq=0.6n tsel=7.2n
-* FB source delays after REF for residuals of 0.1 and 0.9 tap. The control section sets them from
+* FB source delays after REF for residuals of 0.2 and 0.8 tap. The control section sets them from
 * taps 8 and 9 and the FB buffer of the same sample; the probe value only clocks the flops late.
 .param fbprobe=4n fblo=fbprobe fbhi=fbprobe
 
@@ -37,7 +37,7 @@ venbs enbs 0 0
 vholds holds 0 0
 
 * RESIDUAL AND D1 PATTERN
-* After one warm-up cycle, residuals of 0.1 (L) and 0.9 (H) tap in the order HLLHLHLHHL, and
+* After one warm-up cycle, residuals of 0.2 (L) and 0.8 (H) tap in the order HLLHLHLHHL, and
 * D1 = 1010210021. Every D1 value meets both residuals equally often, so each cycle's step
 * separates into a residual part and a D1 part. The two D1 = 2 cycles take back about the
 * offset c that every P0 pair adds, so V1 stays within a few units of VREF for c from 0.15
@@ -160,7 +160,8 @@ xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TAP 8 AND FB BUFFER
 * One launch with FB late gives the crossings of taps 8 and 9 with their complements, where
 * flops 8 and 9 decide, and the delay from the FB source to FBI. The FB delays for residuals of
-* 0.1 and 0.9 tap follow from them.
+* 0.2 and 0.8 tap follow from them. At ss flop 8 decides about 0.1 tap after tap 8 crosses
+* its complement, so a residual of 0.1 tap could read k = 7.
 save v(refs) v(fbs) v(fbi) v(t8) v(tb8) v(t9) v(tb9) v(v1f)
 tran 20p 10n
 let half = 0.5*vecmax(v(refs))
@@ -174,8 +175,8 @@ meas tran probe_fbs when v(fbs)=$half rise=1
 meas tran probe_fbi when v(fbi)=$half rise=1
 meas tran probe_v1f find v(v1f) at=0
 let buffer = probe_fbi - probe_fbs
-let fb_low = probe_t8 + 0.1*(probe_t9 - probe_t8) - buffer - probe_ref
-let fb_high = probe_t8 + 0.9*(probe_t9 - probe_t8) - buffer - probe_ref
+let fb_low = probe_t8 + 0.2*(probe_t9 - probe_t8) - buffer - probe_ref
+let fb_high = probe_t8 + 0.8*(probe_t9 - probe_t8) - buffer - probe_ref
 echo "fb_low = $&fb_low"
 echo "fb_high = $&fb_high"
 

@@ -4,12 +4,13 @@ import argparse
 import os
 import pathlib
 import sys
+import threading
 import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from lasmir import deck, measure  # noqa: E402
+from lasmir import deck, measure, model  # noqa: E402
 
 INTERVALS = (1.5, 4.75, 8.0, 11.25, 14.5)
 LATENCY = 3          # captures from the coarse code to DOUT
@@ -54,10 +55,12 @@ def tap_delay_deck(corner, vdd, temp):
     body = "\n".join([
         running_start(vdd),
         f".param fbdelay={FB_TAP_RUN}",
-        ".save v(xdut.t1) v(xdut.t4) v(xdut.t12) v(xdut.fbi)",
+        ".save v(xdut.t1) v(xdut.tb1) v(xdut.t4) v(xdut.t12) v(xdut.fbi)",
         f".tran 50p {TSTART + 3e-9} 0 200p",
         *[f".meas tran {name} when v(xdut.{name})={vdd / 2} rise=1 from={TSTART - 0.5e-9}"
           for name in ("t1", "t4", "t12", "fbi")],
+        # the sampler flops decide where a tap crosses its complement
+        f".meas tran t1_cross when v(xdut.t1)=v(xdut.tb1) rise=1 from={TSTART - 0.5e-9}",
     ])
     return converter_deck("Lasmir tap delay", corner, vdd, temp, body)
 
@@ -68,6 +71,14 @@ def tap_delays(log):
     if not 20e-12 < tap_delay < 500e-12:
         raise measure.MeasureError(f"tap delay {tap_delay:.3e} s is not plausible")
     return tap_delay, read_measure(log, "fbi") - read_measure(log, "t1")
+
+
+def model_intervals(log, tap_delay, intervals):
+    """Where FB falls on the model's line for each interval: FBI after the line's start, taken one
+    tap before T1 crosses TB1, in tap delays of the converter."""
+    start = read_measure(log, "t1_cross") - tap_delay
+    fbi = read_measure(log, "fbi") - FB_TAP_RUN
+    return {interval: (fbi + interval * tap_delay - start) / tap_delay for interval in intervals}
 
 
 def interval_deck(corner, vdd, temp, fbdelay, cycles, skew=0.0):
@@ -211,6 +222,44 @@ def report(records, tap_delay, fbi_after_t1, first, window, searches):
     if window == WINDOW and len(means) >= 3:
         print(f"code_error_lsb = {measure.fixed_slope_error(list(records), means):.4f}")
         print(f"inl_lsb = {measure.best_fit_error(list(records), means):.4f}")
+    return dict(zip(records, means))
+
+
+MODEL_CYCLES = 38
+MODEL_SEARCHES = 10
+
+
+class BlockRuns(threading.Thread):
+    """The model's block runs, beside the interval runs."""
+
+    def __init__(self, corner, vdd, temp, out):
+        super().__init__()
+        self.arguments = (corner, vdd, temp, out)
+        self.results, self.error = None, None
+
+    def run(self):
+        try:
+            self.results = model.run_blocks(*self.arguments)
+        except (deck.DeckError, measure.MeasureError, OSError) as error:
+            self.error = error
+
+
+def model_report(parameters, positions, means, first, window, out):
+    """Mean codes of the model at the intervals, each window chosen by the D2 rule on the model's
+    own D2, against the transistors' means."""
+    vvp = model.build(out)
+    differences = []
+    for interval, position in positions.items():
+        name = str(interval).replace(".", "p")
+        record = out / f"model_{name}.txt"
+        data = model.finish(model.start(vvp, dict(parameters, hold_cycles=0), record, position, MODEL_CYCLES),
+                            record, MODEL_CYCLES)
+        start = measure.d2_window_start(data["d2"], first, window, MODEL_SEARCHES, LATENCY)
+        mean = measure.window_mean(data["code"], start, window)
+        differences.append(mean - means[interval])
+        print(f"model_mean_code_{name} = {mean:.4f}")
+        print(f"model_window_start_{name} = {start}")
+    print(f"model_error_lsb = {max(abs(difference) for difference in differences):.4f}")
 
 
 def main():
@@ -235,6 +284,10 @@ def main():
     tap_delay, fbi_after_t1 = tap_delays(log)
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
+    # MODEL'S BLOCK RUNS
+    blocks = BlockRuns(corner, vdd, temp, out / "blocks")
+    blocks.start()
+
     # FIVE INTERVALS
     cycles = args.window_start + args.searches - 1 + args.window
     texts = {interval: interval_deck(corner, vdd, temp, interval * tap_delay, cycles + 0.9, args.clk4_skew)
@@ -243,7 +296,17 @@ def main():
     run_intervals(texts, folders)
     records = {interval: read_record(folders[interval], vdd, cycles) for interval in args.intervals}
 
-    report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
+    means = report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
+
+    # MODEL
+    blocks.join()
+    if blocks.error:
+        raise blocks.error
+    parameters = model.parameters(blocks.results, vdd)
+    for name, value in parameters.items():
+        print(f"param_{name} = {value:.6g}")
+    positions = model_intervals(log, tap_delay, args.intervals)
+    model_report(parameters, positions, means, args.window_start, args.window, out / "model")
 
 
 if __name__ == "__main__":

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A bubble decoded differently by the edge select and the output path removes a unit that Y never adds back.
      - minor
      - D1 decoded once; the same bits feed both.
-     - The decoder in spice/stage1.sp drives four one-hot selects into both the edge select and rtl/lasmir_out.sv. The logic bench with each bubble pattern is not built yet.
+     - The decoder in spice/stage1.sp drives four one-hot selects into both the edge select and rtl/lasmir_out.sv. The logic bench (benches/logic.py, run of 2026-12-21, model in Icarus) forces each of the eight L, M and H patterns on the model's comparators for one conversion at 1.3, 8.5 and 14.6 tap delays. In every case the model removed the D1 of the M-first rule, the output path added the same D1 back, and DOUT equalled the bench's reference (0 failures in 33 checks a pattern). The transistor decoder was not run with bubbles.
    * - 25
      - A flop still unresolved when tap k+8 passes leaves B alone, and DN stays on for about 40 units.
      - minor

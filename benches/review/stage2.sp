@@ -55,11 +55,21 @@ XS2 V1F T8 T9 RST2 SAMP XFER CMP2 HOLD VREF IB3 IB4 IB5 V2 D2 D2B VDD VSS stage2
 XM5 D2Y D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM6 D2Y D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(V2) v(VREF) v(D2) v(XS2.TOP)
+.save v(V2) v(VREF) v(D2) v(XS2.TOP) v(T8) v(T9) v(VDD)
 .tran 20p {11*tref} 0 20p
 
 .control
 run
+
+* BENCH TAP
+* Pump 2's pair is one tap of this bench's own delay unit, so its step scales with this delay.
+let half = 0.5*v(VDD)[0]
+set half = $&half
+meas tran t8_cross when v(T8)=$half rise=1
+meas tran t9_cross when v(T9)=$half rise=1
+let tap_ps = (t9_cross - t8_cross)*1e12
+set tap_ps = $&tap_ps
+
 linearize v(V2) v(VREF) v(D2) v(XS2.TOP)
 
 * PER CYCLE
@@ -144,5 +154,6 @@ repeat 10
   let k = k + 1
 end
 print unit_mv constant_mv step_down_mv step_up_mv xfer_ratio d2_errors down_cycles up_cycles
+echo "tap_ps = $tap_ps"
 .endc
 .end

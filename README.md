@@ -82,7 +82,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40   # whole converter on transistors: static 
 make test                              # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` defaults to tt, 1.8 V and 27 C and writes build/sim/CORNER_VDDV_TEMPC/summary.txt. It refuses an unknown corner, a supply outside 1.62 to 1.98 V and a temperature outside -40 to 125 C before it simulates anything. `make layout` draws the stage 1 core with Magic (build/layout/stage1_core.gds) and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. `make model-fft` and `make datasheet` are not built yet and say so.
+`make sim` defaults to tt, 1.8 V and 27 C and writes build/sim/CORNER_VDDV_TEMPC/summary.txt. It refuses an unknown corner, a supply outside 1.62 to 1.98 V and a temperature outside -40 to 125 C before it simulates anything. `make layout` draws the stage 1 core with Magic (build/layout/stage1_core.gds) and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. `make model-fft CORNER=ss` runs the model's block decks at the corner's own supply and temperature, then the real-number model for 65,536 cycles at 8.0 and 8.48 tap delays, and prints the in-band error with every parameter and its unit (build/model_fft/CORNER/model_fft.txt). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff. `make logic` runs the output path's logic bench and reset test in Icarus, and `make flow` the output path through the kit's stock OpenROAD flow.
 
 Longer runs stay out of CI and record their results:
 
@@ -93,6 +93,7 @@ Longer runs stay out of CI and record their results:
 | `make crossed-corners` | each block's shortest bench at the crossings of the ranges (doc/crossed_corners.md) | about 15 minutes |
 | `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
 | `make late-flop CORNER=tt` | the edge select with flop 8 on its tap boundary, then left unclocked: how long B stays alone | about 10 minutes of one core |
+| `make model-review` | model_fft at tt, ss and ff, then the model with stage 2's sign reversed at ss, stage 2's input offset swept at ff and the interval swept over one tap at tt (doc/design_review.rst, rows 4 and 5) | about 40 minutes of two cores |
 
 The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification, and `signoff run signoff/lasmir_stage1.toml` the drawn stage 1 core on its own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
