@@ -174,6 +174,20 @@ def run_intervals(texts, folders):
         deck.finish(running.pop(done), folders[done])
 
 
+def d2_rule_mean(codes, d2, first, window, searches, label):
+    """Mean of the window that the D2 rule chooses, its start and the end term added back.
+    Where no start has equal D2 ends, the first start is taken and stage 2's end term is added
+    back, which gives exactly the mean of a matched window. The transistor record is cut to two
+    starts for CI time; a D2 that alternates with one slip defeats even ten starts of 38 cycles."""
+    try:
+        start = measure.d2_window_start(d2, first, window, searches, LATENCY)
+    except measure.MeasureError as miss:
+        print(f"# {label}: {miss}; window at {first} with the D2 end term added back")
+        start = first
+    correction = measure.d2_end_correction(d2, start, window, LATENCY, STAGE2_WEIGHT)
+    return measure.window_mean(codes, start, window) + correction, start, correction
+
+
 def report(records, tap_delay, fbi_after_t1, first, window, searches):
     """Print the figures of the interval records, keyed by interval in tap delays."""
     # UNIT AND VT
@@ -191,16 +205,8 @@ def report(records, tap_delay, fbi_after_t1, first, window, searches):
     means, peaks = [], []
     for interval, record in records.items():
         name = str(interval).replace(".", "p")
-        # Where no start has equal D2 ends, the first start is taken and stage 2's end term is added
-        # back, which gives exactly the mean of a matched window. The record is cut to two starts
-        # for CI time; a D2 that alternates with one slip defeats even ten starts of 38 cycles.
-        try:
-            start = measure.d2_window_start(record["d2"], first, window, searches, LATENCY)
-        except measure.MeasureError as miss:
-            print(f"# {interval} taps: {miss}; window at {first} with the D2 end term added back")
-            start = first
-        correction = measure.d2_end_correction(record["d2"], start, window, LATENCY, STAGE2_WEIGHT)
-        mean = measure.window_mean(record["codes"], start, window) + correction
+        mean, start, correction = d2_rule_mean(record["codes"], record["d2"], first, window, searches,
+                                               f"{interval} taps")
         means.append(mean)
         residual = (fbi_after_t1 + (interval * tap_delay - FB_TAP_RUN)) / tap_delay - (record["coarse"][first:-1] - 1)
         offset = measure.residual_offset(record["d1"][first:-1], float(residual.mean()),
@@ -254,8 +260,7 @@ def model_report(parameters, positions, means, first, window, out):
         record = out / f"model_{name}.txt"
         data = model.finish(model.start(vvp, dict(parameters, hold_cycles=0), record, position, MODEL_CYCLES),
                             record, MODEL_CYCLES)
-        start = measure.d2_window_start(data["d2"], first, window, MODEL_SEARCHES, LATENCY)
-        mean = measure.window_mean(data["code"], start, window)
+        mean, start, _ = d2_rule_mean(data["code"], data["d2"], first, window, MODEL_SEARCHES, f"model at {interval} taps")
         differences.append(mean - means[interval])
         print(f"model_mean_code_{name} = {mean:.4f}")
         print(f"model_window_start_{name} = {start}")

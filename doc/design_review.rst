@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A stage 2 that only removes units rails, and a wrong sign doubles stage 1's error.
      - serious
      - Stage 2 samples -u1/2 and has a bipolar unit pump. The recombination weight follows from it (row 15).
-     - Not run yet: needs the model. The sign is set in stage 2 (doc/blocks.md, Signs) and its block bench showed D2 following V2 in 10 of 10 cycles at tt.
+     - The sign is set in stage 2 (doc/blocks.md, Signs) and its block bench showed D2 following V2 in 10 of 10 cycles at tt. scripts/model_review.py (`make model-review`, run of 2026-12-21, model with the ss parameters of benches/model_fft.py, quantization alone: noise, leak, gain error and constants off, Cs/Cf = 0.5 and U2 = U1) at 8.48 tap delays: as built, 0.028 ps in band and a D2 mean of 0.6241 against the 0.6241 that balances stage 2; with stage 2's sign reversed, 0.190 ps, because stage 1's error then doubles instead of cancelling.
    * - 5
      - Untrimmed offsets against a 9 mV margin rail a remove-only stage 2 on about 15% of parts.
      - serious
      - Bipolar stage 2 with a window of plus or minus one unit.
-     - Not run yet: the offset sweep needs the model, and the mismatch run of V2's range belongs to the corners work.
+     - scripts/model_review.py (run of 2026-12-21, model with the ff parameters of benches/model_fft.py) at 8.48 tap delays, stage 2's input offset swept from -0.6 to +0.6 of stage 2's unit: 0.138 to 0.139 ps in band from -0.6 to +0.4 unit, with V2's peak between 1.28 and 2.06 units; at +0.6 unit stage 2 ran away (V2 peak 23.9 units) and the error rose to 0.183 ps. The window is asymmetric because the model's follower offset (+2.3 mV at ff) and stage 2's constant already take part of it. The mismatch run of V2's range is not made.
    * - 6
      - A charge equal in both pulses counts twice, so the gain error is three times the current mismatch.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The in-band table understated leak and left out level 2.
      - minor
      - Separate lines, total 0.16 ps.
-     - model_fft is not built yet.
+     - benches/model_fft.py (runs of 2026-12-21, model with schematic block-run parameters) reads 0.45, 0.60 and 0.40 ps at tt, ss and ff, each at 8.0 tap delays, and 0.14, 0.17 and 0.14 ps at 8.48. The sweep over one tap at tt (scripts/model_review.py) reads 0.14 ps from 8.1 to 8.8 tap delays and 0.45 to 0.55 ps at 8.0, 8.9 and 9.0, where the effective residual crosses 0 or 1 and stage 1's error, with VT at 2.4 units, overloads stage 2. The model's offset c is 0.25 unit below the converter's (model_agreement), so these edge figures are pessimistic by that much.
    * - 24
      - A bubble decoded differently by the edge select and the output path removes a unit that Y never adds back.
      - minor

@@ -152,3 +152,9 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The extracted core is not yet fit for the converter benches. The gain bench (benches/gain.sp at reltol 1e-3, 2026-12-21) reads the offset c as 0.73, 0.25 and 0.69 unit at tt, ss and ff on the extracted core against 0.05, -0.19 and 0.06 on the schematic, and the unit falls from 20.1 to 15.9 mV at tt. The schematic's detector and pump carry no wiring, so its zero pair steps V1 by -3.05 mV at tt where the drawn one steps it by +0.67 mV, and V1's 59 fF of wiring lowers the unit. The gain bench's c lay 0.42 to 0.52 unit below the transfer bench's on the earlier circuit, so the extracted core would put c near 1.1 at tt and ff, above the plan's 0.7. Not fixed: path B's P0 delay has to be set on the extracted core, and the converter benches keep the schematic core until then.
 - The core's droop bench fed both slices, the one-tap slice and the zero-pair slice, from one pump mirror and one follower mirror, so each pump and follower ran on half its current and the schematic core read a unit of 10.1 mV at ff against 18.8 mV. Fix: each slice has its own mirror devices (ff, 1.98 V, 125 C: droop 0.14% of 18.8 mV, schematic). The extracted figures above came from the halved bench. The stage 1 benches now share one include for supplies, drivers and references.
 - While checking the droop measure, signoff judged a droop row met with -2.87% at ss (a negative unit), although its help says a lone maximum met only by a negative value fails. The bench now fails such a unit itself.
+
+## Model and its block runs
+
+- The stage 1 block deck (benches/gain.sp) gave no figure at ss: its last cycle, at a residual of 0.1 tap, read k = 7 (Q8 low). Cause: at ss, 1.62 V, -40 C flop 8 decides close to 0.1 tap after tap 8 crosses its complement in that deck, so the low residual lay on the flop's boundary. Fix: residuals of 0.2 and 0.8 tap. The model's parameters at ss then came out (run of 2026-12-21, schematic). At tt the gain figure moved from +0.76% at 0.1 and 0.9 tap to -1.86% at 0.2 and 0.8, at reltol 1e-4, which says the P0 step is not linear in the residual at the tap's ends; not traced.
+- The model's mean codes lay 0.21 to 0.25 LSB below the transistors' at 1.5, 8.0 and 14.5 tap delays at tt (benches/transfer.py, run of 2026-12-21). Cause: the offset c comes from the stage 1 block deck, where FBI clocks two sampler flops against sixteen in the converter, so its edge, which starts path B, is faster there. With all sixteen flops on FBI the deck reads c = 0.227 unit against 0.060 at tt (run of 2026-12-21, reltol 1e-4), which closes most of the 0.25 LSB, but its gain error moves from -1.9% to -3.1% as well. The sampler flops' aperture (benches/flop_aperture.sp: -0.031 and +0.024 tap at tt and ss) does not explain the gap. Not yet adopted, because the gain figure that comes with it is not traced (see the next note).
+- The model's in-band error at 8.0 tap delays read 0.45, 0.60 and 0.40 ps at tt, ss and ff, against 0.14 to 0.17 ps at 8.48 and 0.14 ps everywhere inside the tap at tt (scripts/model_review.py). Cause: 8.0 tap delays lies on a tap boundary, which the 0.1 LSB sine crosses twice a period. Where the code steps, D1 takes over the tap, and a residual gain error g leaves a step of g taps in the output each time, a square wave that the sine fit does not remove and whose harmonics fall in band. Lowering VT towards one unit in the model changed nothing (0.73 ps at tt with the sixteen-flop parameters, for VT of 2.4, 1.3 and 1.0 units), and the figure follows |g| (0.25 ps at +0.76%, 0.45 ps at -1.9%, 0.74 ps at -3.1%, tt). So the in-band row at a tap boundary needs the residual gain within about 1.5%, well inside the 5% of its own row. Open, with residual_gain.
