@@ -139,13 +139,6 @@ def read_record(folder, vdd, cycles):
 RUN_GB = 1.7         # a converter run's resident size, mostly the kit's per-instance models
 
 
-def available_gb():
-    for line in pathlib.Path("/proc/meminfo").read_text().split("\n"):
-        if line.startswith("MemAvailable:"):
-            return int(line.split()[1]) / 2**20
-    raise OSError("no MemAvailable in /proc/meminfo")
-
-
 def wait_until_loaded(process, polls=300):
     """Wait, one second a poll, until a new run has read its netlist or has ended."""
     status = pathlib.Path(f"/proc/{process.pid}/status")
@@ -166,7 +159,7 @@ def run_intervals(texts, folders):
     waiting = list(texts)
     running = {}
     while waiting or running:
-        while waiting and len(running) < side_by_side and (not running or available_gb() > 3.5 * RUN_GB):
+        while waiting and len(running) < side_by_side and (not running or deck.available_gb() > 3.5 * RUN_GB):
             key = waiting.pop(0)
             running[key] = deck.start(texts[key], folders[key])
             wait_until_loaded(running[key])

@@ -94,6 +94,13 @@ def header(corner, vdd, temp):
     return kit_header(corner, vdd, temp)
 
 
+def available_gb():
+    for line in pathlib.Path("/proc/meminfo").read_text().split("\n"):
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 2**20
+    raise OSError("no MemAvailable in /proc/meminfo")
+
+
 COSIM_PATH = "../../../../../../build/rtl/lasmir_out.vvp"
 
 

@@ -30,6 +30,8 @@ BLOCKS = {
     "delay_noise": "benches/noise_delay.sp",
 }
 
+BLOCK_GB = 1.0
+
 # Model parameters with their units, as model/model_tb.sv takes them.
 UNITS = {
     "tap_ps": "ps", "aperture_ps": "ps", "unit1_mv": "mV", "gain_error": "share", "offset_c": "units", "vt_mv": "mV",
@@ -61,7 +63,9 @@ def run_blocks(corner, vdd, temp, out, side_by_side=2):
     waiting = list(BLOCKS)
     running, results = {}, {}
     while waiting or running:
-        while waiting and len(running) < side_by_side:
+        # Each block deck holds about 1 GB, mostly the kit's per-instance models, and signoff runs
+        # the converter benches beside it, so a deck starts only while 3 GB stay free.
+        while waiting and len(running) < side_by_side and (not running or deck.available_gb() > BLOCK_GB + 2):
             name = waiting.pop(0)
             running[name] = deck.start(block_deck(name, corner, vdd, temp), out / name)
         done = [name for name, process in running.items() if process.poll() is not None]

@@ -87,4 +87,4 @@ def test_wait_until_loaded_returns_when_the_run_ends():
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     transfer.wait_until_loaded(process, polls=30)
     assert process.poll() is not None
-    assert 0 < transfer.available_gb() < 4096
+    assert 0 < transfer.deck.available_gb() < 4096
