@@ -150,8 +150,8 @@ destroy all
 
 * BISECTION ON FLOP 8
 * FBI at mid after the crossing of T8 with TB8; the latch pair's sign at the end of the
-* window tells which way flop 8 fell. Sixteen steps leave a bracket of 1/65536 tap.
-repeat 16
+* window tells which way flop 8 fell. Eight steps leave a bracket of 1/256 tap, 0.6 ps at ss.
+repeat 8
   let mid = (lo + hi)/2
   let fb1 = $&mid
   let rest1 = mid - fb1
