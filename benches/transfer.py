@@ -4,7 +4,6 @@ import argparse
 import os
 import pathlib
 import sys
-import threading
 import time
 
 import numpy as np
@@ -228,21 +227,6 @@ MODEL_CYCLES = 38
 MODEL_SEARCHES = 10
 
 
-class BlockRuns(threading.Thread):
-    """The model's block runs, beside the interval runs."""
-
-    def __init__(self, corner, vdd, temp, out):
-        super().__init__()
-        self.arguments = (corner, vdd, temp, out)
-        self.results, self.error = None, None
-
-    def run(self):
-        try:
-            self.results = model.run_blocks(*self.arguments)
-        except (deck.DeckError, measure.MeasureError, OSError) as error:
-            self.error = error
-
-
 def model_report(parameters, positions, means, first, window, out):
     """Mean codes of the model at the intervals, each window chosen by the D2 rule on the model's
     own D2, against the transistors' means."""
@@ -282,10 +266,6 @@ def main():
     tap_delay, fbi_after_t1 = tap_delays(log)
     print(f"tap_delay_ps = {tap_delay * 1e12:.2f}")
 
-    # MODEL'S BLOCK RUNS
-    blocks = BlockRuns(corner, vdd, temp, out / "blocks")
-    blocks.start()
-
     # FIVE INTERVALS
     cycles = args.window_start + args.searches - 1 + args.window
     texts = {interval: interval_deck(corner, vdd, temp, interval * tap_delay, cycles + 0.9, args.clk4_skew)
@@ -297,10 +277,8 @@ def main():
     means = report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
 
     # MODEL
-    blocks.join()
-    if blocks.error:
-        raise blocks.error
-    parameters = model.parameters(blocks.results, vdd)
+    # The block runs follow the intervals, which need the memory more.
+    parameters = model.parameters(model.run_blocks(corner, vdd, temp, out / "blocks"), vdd)
     for name, value in parameters.items():
         print(f"param_{name} = {value:.6g}")
     positions = model_intervals(log, tap_delay, args.intervals)

@@ -30,7 +30,7 @@ BLOCKS = {
     "delay_noise": "benches/noise_delay.sp",
 }
 
-BLOCK_GB = 1.0
+FREE_GB = 7.0
 
 # Model parameters with their units, as model/model_tb.sv takes them.
 UNITS = {
@@ -63,9 +63,10 @@ def run_blocks(corner, vdd, temp, out, side_by_side=2):
     waiting = list(BLOCKS)
     running, results = {}, {}
     while waiting or running:
-        # Each block deck holds about 1 GB, mostly the kit's per-instance models, and signoff runs
-        # the converter benches beside it, so a deck starts only while 3 GB stay free.
-        while waiting and len(running) < side_by_side and (not running or deck.available_gb() > BLOCK_GB + 2):
+        # Each block deck holds about 1 GB, mostly the kit's per-instance models. signoff runs the
+        # converter benches beside it, whose runs take 1.7 GB each and wait for room for three more,
+        # so a deck starts only while that room and its own stay free.
+        while waiting and len(running) < side_by_side and deck.available_gb() > FREE_GB:
             name = waiting.pop(0)
             running[name] = deck.start(block_deck(name, corner, vdd, temp), out / name)
         done = [name for name, process in running.items() if process.poll() is not None]
