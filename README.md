@@ -40,8 +40,12 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | integrator phase margin | 83.7 deg | 93.0 deg | 83.3 deg | 60 deg | schematic | CI run |
 | wake-up, ENABLE to first valid code | 619.6 ns | 620.0 ns | 619.4 ns | 1000 ns | schematic | CI run |
 | residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
-| in-band time error | not built (needs the model) | | | 0.5 ps rms | | |
-| model agreement | not built | | | 0.15 LSB | | |
+| in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.45 ps | 0.60 ps (miss) | 0.40 ps | 0.5 ps rms | model, schematic block runs | benches/model_fft.py at ss and ff, the model on the transfer bench's block runs at tt, 2026-12-21, with the aperture bisected in 16 steps (before a11a95e) |
+| in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | same runs |
+| model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | | | 0.15 LSB | model against schematic | transfer bench at 1.5, 8.0 and 14.5 tap delays, 2026-12-21, before a11a95e |
+| delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp in the model_fft runs |
+| output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | benches/logic.py, 2026-12-21 |
+| output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | flow/run.py, 2026-12-21 |
 
 At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c now lies inside the plan's range at every corner and interval. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
 
@@ -109,6 +113,8 @@ The stage 1 core (detector, pump, C1 and comparators L, M and H) is one xschem c
 
 The pump switches are small (UP pair pfet_01v8 L 0.15 W 3, DN pair W 1), since their V1-dependent gate charge is what leaked C1 with the pump firing. A sampler flop that resolves after tap k+8 has passed no longer leaves B alone until RST1: in P0 a late edge sensed on B drives A, which bounds the pulse to about two tap delays (benches/review/late_flop.sp, `make late-flop`).
 
+The real-number model (model/lasmir_model.sv, doc/model.md) runs one conversion per REF edge in Icarus with the output path's RTL. Its parameters come from block decks that benches/model_fft.py and the transfer bench run at their corner: the stage 1 deck for the tap, the unit U1, the gain error and the offset c, a bisection of a sampler flop's aperture, the leak deck, stage 2's block deck for U2, Cs/Cf and its constant, and .noise decks for the pump's current noise and the noise sampled on Cs. The in-band rows are judged on it, and the transfer bench compares its mean codes with the transistors'. The output path goes through the kit's stock OpenROAD flow on sky130hd (flow/, `make flow`) at the slow and fast corners with a 5% derate, and its logic bench and reset test run it around the model in Icarus (benches/logic.py).
+
 The design review of the plan and the tests or runs that cover each finding are in doc/design_review.rst. Design failures met while building, with cause and fix, are in doc/design_notes.md. The leaf schematics were first written as text from device lists by short scripts that are not kept. They are now drawn to be read and are maintained as schematics (doc/schematics.md).
 
 ## Simulation settings and cost
@@ -126,13 +132,18 @@ The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared
 | gain | not in CI (9 minutes a sample at reltol 1e-4) | 50 |
 | power, power-down | 10 cycles at tt, 8 cycles at each corner | 15 |
 | droop, leak, stability | short decks at each corner | 20 |
+| model_fft | 3 corners x 8 block decks (the stage 1 deck at reltol 1e-4 about 9 minutes) and 2 model runs of 65,736 cycles | not in the plan's table |
+| transfer's model runs | the same block decks after the intervals, 3 corners, and 5 short model runs each | not in the plan's table |
+| logic, flow | Icarus about a minute; the stock flow about 4 minutes on 2 cores | not in the plan's table |
 ## Status
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI (and whose ss run misses a decision). Not built yet: the real-number model and its model_fft bench (so the in-band rows and the model's agreement have no figure), the output path's logic bench, reset test and flow, and the model and logic faults. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power of 1.428 mW keeps the specification's 1.5 mW, but the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.45 and 0.40 ps) and missed at ss (0.60 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches still co-simulate the output path.
 
-Two planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run), and a C1 unit left as a dummy in the layout script, which LVS catches.
+Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power of 1.428 mW keeps the specification's 1.5 mW, but the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
+
+Three planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83), a C1 unit left as a dummy in the layout script, which LVS catches, and the output path's LAG set to 1, which the logic bench catches with 1,704 failures.
 
 FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md, before this change).
 
@@ -146,9 +157,11 @@ The crossed-corner runs of the short benches (doc/crossed_corners.md, 2026-12-21
 | layout/ | Magic script of the stage 1 core |
 | spice/ | levels above the leaf cells |
 | rtl/ | output path |
+| model/ | real-number model of the converter and its bench |
+| flow/ | stock OpenROAD flow of the output path: configuration, constraints and the script that reads its slacks |
 | benches/ | sign-off benches and their drivers; benches/review/ has the block benches of the design review |
 | lasmir/ | measurement and deck code of the benches |
 | signoff/ | configurations of the converter and of the drawn stage 1 core, the copies of the locked limits, and the pending list |
-| doc/ | block interfaces, design review, design notes, simulator settings, layout, crossed corners, tap sweep |
-| scripts/ | design-time runner, the converter's convergence check, the crossed-corner runs and the difference-equation check of the recombination |
-| tests/ | unit tests of the measurements and drivers, and the planted faults (tests/faults/) |
+| doc/ | block interfaces, model, design review, design notes, simulator settings, layout, leaf schematics, crossed corners, tap sweep |
+| scripts/ | design-time runner, the converter's convergence check, the crossed-corner runs, the difference-equation check of the recombination, the model's review runs, the datasheet generator and the netlist comparison of a redrawn cell |
+| tests/ | unit tests of the measurements, drivers, model and datasheet, and the planted faults (tests/faults/) |
