@@ -10,7 +10,7 @@ LAYOUT_GDS := $(BUILD)/layout/stage1_core.gds
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain late-flop layout model-fft model-review logic flow datasheet clean
+.PHONY: all netlist rtl sim test signoff pending convergence tap-sweep crossed-corners gain late-flop layout model-fft model-review logic flow power-cells datasheet clean
 
 all: netlist rtl
 
@@ -112,6 +112,13 @@ logic:
 # The kit's stock OpenROAD flow through routing, then the slacks at the slow and fast corners.
 flow:
 	SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) flow/run.py
+
+# POWER WITH THE OUTPUT PATH ON THE KIT'S CELLS
+# Outside CI: the synthesized output path in place of its co-simulation costs about three
+# times the power bench's CPU and 2.7 GB against 1.6 GB.
+power-cells: netlist rtl
+	$(PYTHON) benches/block_current.py power --cells --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/power_cells/$(CORNER)
+	$(PYTHON) benches/block_current.py powerdown --cells --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --out $(BUILD)/power_cells/$(CORNER)
 
 # DATASHEET
 # From the last sign-off run's tables in build/signoff.

@@ -8,6 +8,8 @@ import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import output_path_spice  # noqa: E402
 from transfer import TREF, TSTART, converter_deck, read_measure, running_start, tap_delay_deck, tap_delays  # noqa: E402
 from lasmir import deck, measure  # noqa: E402
 
@@ -21,6 +23,7 @@ BLOCKS = {
     "stage1": r"xstage1",
     "stage2": r"xstage2",
 }
+CELL_BLOCKS = {**BLOCKS, "output_path": r"xout"}   # with the output path on the kit's cells
 MODES = {
     "power": {"enable": True, "cycles": 10},
     "powerdown": {"enable": False, "cycles": 8},
@@ -31,6 +34,8 @@ SOLVER = ".options sparse"
 REFERENCE_OPTIONS = ".options reltol=1e-4 bypass=0"
 SUM_TOLERANCE = (1e-2, 1e-9)   # share of the total, and amperes
 COSIM_NOTE = "# the output path is co-simulated (d_cosim) and draws no supply current; no figure here holds it"
+XSPICE_LINE = re.compile(r"(?i)^\s*(a\S*)\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+(\S+)\s*$")
+COSIM_MODELS = re.compile(r"(?i)^\s*\.model\s+(\S+)\s+(adc_bridge|dac_bridge|d_cosim)\b")
 
 
 def logical_lines(lines):
@@ -44,14 +49,62 @@ def logical_lines(lines):
     return joined
 
 
-def block_of(instance):
-    for block, pattern in BLOCKS.items():
+def block_of(instance, blocks=BLOCKS):
+    for block, pattern in blocks.items():
         if re.fullmatch(pattern, instance, re.IGNORECASE):
             return block
     return None
 
 
-def split_supplies(text):
+def cells_for_cosim(text, cells):
+    """The deck with the output path's d_cosim instance and output bridge in the top level, and
+    their models, replaced by an instance xout of the subcircuit text in cells, which goes ahead of
+    the top level."""
+    lines = text.split("\n")
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+lasmir_tdc\s", line)]
+    if len(starts) != 1:
+        raise deck.DeckError(f"expected one lasmir_tdc subcircuit in the deck, found {len(starts)}")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
+    if end is None:
+        raise deck.DeckError("the lasmir_tdc subcircuit has no .ends")
+
+    # The input bridge stays, reading the same nodes into nets that go nowhere. Its stops at every
+    # flop output crossing, and the trtol of 1 that any XSPICE device sets, are the step control on
+    # which the converter benches were compared with fine-step runs (doc/design_notes.md, Whole converter).
+    models, instances, drop = {}, {}, set()
+    for index in range(start + 1, end):
+        model = COSIM_MODELS.match(lines[index])
+        if model:
+            models[model[1].lower()] = (model[2].lower(), index)
+    for index in range(start + 1, end):
+        xspice = XSPICE_LINE.match(lines[index])
+        if not xspice:
+            continue
+        kind, model_index = models.get(xspice[4].lower(), (None, None))
+        if kind is None or kind in instances:
+            raise deck.DeckError(f"{xspice[1]} is not the only instance of a bridge or d_cosim model in lasmir_tdc")
+        instances[kind] = (xspice[2].split(), xspice[3].split())
+        if kind != "adc_bridge":
+            drop.update({index, model_index})
+    if sorted(instances) != ["adc_bridge", "d_cosim", "dac_bridge"]:
+        raise deck.DeckError(f"expected an adc bridge, a d_cosim instance and a dac bridge in lasmir_tdc, found {sorted(instances)}")
+
+    # PORTS
+    inputs, bridged_in = instances["adc_bridge"]
+    bridged_out, outputs = instances["dac_bridge"]
+    if instances["d_cosim"] != (bridged_in, bridged_out):
+        raise deck.DeckError("the bridges and the d_cosim instance do not meet node for node")
+    ports = [node for node, _ in output_path_spice.INPUTS + output_path_spice.OUTPUTS]
+    if [node.upper() for node in inputs + outputs] != ports:
+        raise deck.DeckError(f"the co-simulated nodes {inputs + outputs} are not the subcircuit's ports {ports}")
+
+    body = [line for index, line in enumerate(lines[start:end], start) if index not in drop]
+    body.append(f"xout {' '.join(inputs + outputs)} VDD VSS {output_path_spice.SUBCKT}")
+    return "\n".join(lines[:start] + [cells] + body + lines[end:])
+
+
+def split_supplies(text, blocks=BLOCKS):
     """The deck with a bench-side copy of the top level in which every instance's VDD pin has a
     net of its own, fed from the bench supply vdd through a zero-volt probe named vprobe_INSTANCE.
     Returns the deck and the instances by block."""
@@ -67,7 +120,7 @@ def split_supplies(text):
     body = logical_lines(lines[start:end])
 
     # TOP LEVEL COPY
-    instances = {block: [] for block in BLOCKS}
+    instances = {block: [] for block in blocks}
     copy = []
     for line in body[1:]:
         words = line.split()
@@ -78,7 +131,7 @@ def split_supplies(text):
         if not any(node.lower() == "vdd" for node in nodes):
             copy.append(line)
             continue
-        block = block_of(words[0]) if words[0][0] in "xX" else None
+        block = block_of(words[0], blocks) if words[0][0] in "xX" else None
         if block is None:
             raise deck.DeckError(f"{words[0]} takes VDD but belongs to no block of the split")
         net = f"vdd_{words[0].lower()}"
@@ -135,7 +188,7 @@ def check_state(log, enable, vdd):
         raise measure.MeasureError(f"the converter did not stay powered down over the whole average: {levels}")
 
 
-def block_currents(log, instances):
+def block_currents(log, instances, blocks=BLOCKS):
     """Average supply current of the whole macro and of each block, in amperes, from the run's
     log. The blocks must add up to the whole, or a supply path has escaped the split."""
     def value(name):
@@ -144,15 +197,15 @@ def block_currents(log, instances):
         except ValueError as error:
             raise measure.MeasureError(f"{name} is not a number in the log") from error
 
-    missing = [block for block in BLOCKS if not instances.get(block)]
+    missing = [block for block in blocks if not instances.get(block)]
     if missing:
         raise measure.MeasureError(f"no instance to measure for {', '.join(missing)}")
     total = -value("idd_total")
-    blocks = {block: sum(value(f"idd_{name}") for name in instances[block]) for block in BLOCKS}
+    currents = {block: sum(value(f"idd_{name}") for name in instances[block]) for block in blocks}
     share, floor = SUM_TOLERANCE
-    if abs(sum(blocks.values()) - total) > share * abs(total) + floor:
-        raise measure.MeasureError(f"the blocks draw {sum(blocks.values()):.4e} A but the supply gives {total:.4e} A")
-    return total, blocks
+    if abs(sum(currents.values()) - total) > share * abs(total) + floor:
+        raise measure.MeasureError(f"the blocks draw {sum(currents.values()):.4e} A but the supply gives {total:.4e} A")
+    return total, currents
 
 
 def before_end(text, lines):
@@ -182,6 +235,8 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reference", action="store_true", help=f"every run with {REFERENCE_OPTIONS[1:]}")
+    parser.add_argument("--cells", action="store_true",
+                        help="the output path as its synthesized netlist on the kit's cells, in place of its co-simulation")
     args = parser.parse_args()
     corner, vdd, temp = deck.point(args.corner, args.vdd, args.temp)
     out = pathlib.Path(args.out or f"build/{args.mode}")
@@ -208,7 +263,11 @@ def main():
     cycles = mode["cycles"]
     start, stop = TSTART + SETTLE_CYCLES * TREF, TSTART + cycles * TREF
     text = converter_deck(f"Lasmir {args.mode} by block", corner, vdd, temp, "\n".join(lines))
-    text, instances = split_supplies(text)
+    blocks = BLOCKS
+    if args.cells:
+        text = cells_for_cosim(text, output_path_spice.generate(out / "output_path").read_text())
+        blocks = CELL_BLOCKS
+    text, instances = split_supplies(text, blocks)
     # With every block on its own supply probe, KLU's operating point ends true gmin stepping at a
     # non-solution (pin drivers near mid-rail, the wake count cleared); Sparse 1.3 solves it.
     body = [SOLVER] + options + state_lines(mode["enable"], vdd, start, stop) + measure_lines(instances, start, stop)
@@ -217,15 +276,16 @@ def main():
     log, seconds = run(text, out / args.mode)
     cpu += seconds
     check_state(log, mode["enable"], vdd)
-    total, blocks = block_currents(log, instances)
+    total, currents = block_currents(log, instances, blocks)
 
-    for block, current in blocks.items():
+    for block, current in currents.items():
         print(f"idd_{block}_ua = {current * 1e6:.4f}")
     print(f"idd_ua = {total * 1e6:.4f}")
     if mode["enable"]:
         print(f"power_mw = {total * vdd * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(COSIM_NOTE)
+    if not args.cells:
+        print(COSIM_NOTE)
     if args.reference:
         print(f"# every run with {REFERENCE_OPTIONS[1:]}")
 
@@ -233,5 +293,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (deck.DeckError, measure.MeasureError, OSError) as error:
+    except (deck.DeckError, measure.MeasureError, output_path_spice.NetlistError, OSError) as error:
         sys.exit(f"block_current: {error}")

@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Decks that co-simulate the output path count none of its current.
      - minor
      - Its power and leakage are stated estimates until its synthesized netlist runs on the kit's cells.
-     - Not run yet: needs the synthesized output path.
+     - benches/block_current.py --cells (`make power-cells`, runs of 2026-12-21, schematic): the output path draws 39.8 uA at tt and the macro 1.512 mW, above the 1.5 mW row, and 0.23 uA of 1.35 uA powered down at ff, 1.98 V, 125 C. The run costs 3.2 times the co-simulated one, so CI keeps the co-simulation, and the miss is on the pending list (output_path_power).
    * - 12
      - Stale codes after an interval step bias a 24-code window.
      - minor

@@ -62,7 +62,7 @@ The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap dela
 | stage 2 | 198.6 | 0.34 |
 | total | 793.3 (1.428 mW) | 1.12 |
 
-The output path is co-simulated and draws no current in these figures.
+The output path is co-simulated and draws no current in these figures. With its synthesized netlist on the kit's cells (`make power-cells`, runs of 2026-12-21, schematic) it draws 39.8 uA converting at tt, the sequencer 6.5 uA more for OCLK's load, and the macro 840.1 uA (1.512 mW), above the specification's 1.5 mW. Powered down at ff it draws 0.23 uA of 1.35 uA.
 
 ## Pins
 
@@ -98,6 +98,7 @@ Longer runs stay out of CI and record their results:
 | `make gain CORNER=tt` | the residual gain bench, one sample without mismatch | about 9 minutes of one core |
 | `make late-flop CORNER=tt` | the edge select with flop 8 on its tap boundary, then left unclocked: how long B stays alone | about 10 minutes of one core |
 | `make model-review` | model_fft at tt, ss and ff, then the model with stage 2's sign reversed at ss, stage 2's input offset swept at ff and the interval swept over one tap at tt (doc/design_review.rst, rows 4 and 5) | about 40 minutes of two cores |
+| `make power-cells CORNER=tt` | the power and power-down benches with the output path synthesized onto the kit's cells | about 70 minutes of one core at tt and 2.7 GB |
 
 The project needs these tools: ngspice (45, with KLU and d_cosim), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/lasmir.toml` judges every row of the specification, and `signoff run signoff/lasmir_stage1.toml` the drawn stage 1 core on its own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
@@ -139,9 +140,9 @@ The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.45 and 0.40 ps) and missed at ss (0.60 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches still co-simulate the output path.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.45 and 0.40 ps) and missed at ss (0.60 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
-Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power of 1.428 mW keeps the specification's 1.5 mW, but the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
+Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, and 1.512 mW with the output path on the kit's cells, above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
 Three planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83), a C1 unit left as a dummy in the layout script, which LVS catches, and the output path's LAG set to 1, which the logic bench catches with 1,704 failures.
 

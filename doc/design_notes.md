@@ -158,3 +158,8 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The stage 1 block deck (benches/gain.sp) gave no figure at ss: its last cycle, at a residual of 0.1 tap, read k = 7 (Q8 low). Cause: at ss, 1.62 V, -40 C flop 8 decides close to 0.1 tap after tap 8 crosses its complement in that deck, so the low residual lay on the flop's boundary. Fix: residuals of 0.2 and 0.8 tap. The model's parameters at ss then came out (run of 2026-12-21, schematic). At tt the gain figure moved from +0.76% at 0.1 and 0.9 tap to -1.86% at 0.2 and 0.8, at reltol 1e-4, which says the P0 step is not linear in the residual at the tap's ends; not traced.
 - The model's mean codes lay 0.21 to 0.25 LSB below the transistors' at 1.5, 8.0 and 14.5 tap delays at tt (benches/transfer.py, run of 2026-12-21). Cause: the offset c comes from the stage 1 block deck, where FBI clocks two sampler flops against sixteen in the converter, so its edge, which starts path B, is faster there. With all sixteen flops on FBI the deck reads c = 0.227 unit against 0.060 at tt (run of 2026-12-21, reltol 1e-4), which closes most of the 0.25 LSB, but its gain error moves from -1.9% to -3.1% as well. The sampler flops' aperture (benches/flop_aperture.sp: -0.031 and +0.024 tap at tt and ss) does not explain the gap. Not yet adopted, because the gain figure that comes with it is not traced (see the next note).
 - The model's in-band error at 8.0 tap delays read 0.45, 0.60 and 0.40 ps at tt, ss and ff, against 0.14 to 0.17 ps at 8.48 and 0.14 ps everywhere inside the tap at tt (scripts/model_review.py). Cause: 8.0 tap delays lies on a tap boundary, which the 0.1 LSB sine crosses twice a period. Where the code steps, D1 takes over the tap, and a residual gain error g leaves a step of g taps in the output each time, a square wave that the sine fit does not remove and whose harmonics fall in band. Lowering VT towards one unit in the model changed nothing (0.73 ps at tt with the sixteen-flop parameters, for VT of 2.4, 1.3 and 1.0 units), and the figure follows |g| (0.25 ps at +0.76%, 0.45 ps at -1.9%, 0.74 ps at -3.1%, tt). So the in-band row at a tap boundary needs the residual gain within about 1.5%, well inside the 5% of its own row. Open, with residual_gain.
+
+## Output path on the kit's cells
+
+- The co-simulated output path draws no supply current. scripts/output_path_spice.py synthesizes it with Yosys onto sky130_fd_sc_hd (131 cells, 2,022 transistors) and writes a subcircuit of the kit's cell netlists, with the project's junction estimate on every transistor and 0.6 fF of wire a pin. `benches/block_current.py --cells` puts it in place of the d_cosim instance and the output bridge. At tt it draws 39.8 uA and the macro 1.512 mW against 1.5 mW. Powered down at ff, 1.98 V, 125 C it draws 0.23 uA (runs of 2026-12-21, schematic). Open: the macro is over its power row with the output path counted.
+- Without the input bridge the run took 1.3 times the CPU but read 1.533 mW. Cause: ngspice keeps its default trtol of 7 without an XSPICE device and took 3.2 times fewer time points. Fix: the input bridge stays, reading into nets that go nowhere. The run then costs 3.2 times the co-simulated one and holds 2.7 GB, so CI keeps the co-simulation.
