@@ -153,7 +153,9 @@ def wait_until_loaded(process, polls=300):
 def run_intervals(texts, folders):
     """Run the interval decks side by side, up to three on a machine of eight cores. signoff runs
     the other corners and benches beside this one, so a further run starts only once the last
-    one has loaded and room for about three more runs stays free."""
+    one has loaded and room for about three more runs stays free. The room is checked again
+    every second while runs go on, so a run held back at the start follows as soon as the short
+    benches beside it end."""
     side_by_side = max(1, min(len(texts), 3 * len(os.sched_getaffinity(0)) // 8))
     waiting = list(texts)
     running = {}
@@ -162,8 +164,11 @@ def run_intervals(texts, folders):
             key = waiting.pop(0)
             running[key] = deck.start(texts[key], folders[key])
             wait_until_loaded(running[key])
-        done = next(iter(running))
-        deck.finish(running.pop(done), folders[done])
+        done = [key for key, process in running.items() if process.poll() is not None]
+        for key in done:
+            deck.finish(running.pop(key), folders[key])
+        if not done:
+            time.sleep(1)
 
 
 def d2_rule_mean(codes, d2, first, window, searches, label):
