@@ -282,12 +282,16 @@ def main():
     means = report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
 
     # MODEL
-    # The block runs follow the intervals, which need the memory more.
-    parameters = model.parameters(model.run_blocks(corner, vdd, temp, out / "blocks"), vdd)
-    for name, value in parameters.items():
-        print(f"param_{name} = {value:.6g}")
-    positions = model_intervals(log, tap_delay, args.intervals)
-    model_report(parameters, positions, means, args.window_start, args.window, out / "model")
+    # The block runs follow the intervals, which need the memory more. A model that gives no
+    # figure leaves model_error_lsb unprinted, which fails model_agreement alone.
+    try:
+        parameters = model.parameters(model.run_blocks(corner, vdd, temp, out / "blocks"), vdd)
+        for name, value in parameters.items():
+            print(f"param_{name} = {value:.6g}")
+        positions = model_intervals(log, tap_delay, args.intervals)
+        model_report(parameters, positions, means, args.window_start, args.window, out / "model")
+    except (deck.DeckError, measure.MeasureError) as error:
+        print(f"# model: no figure: {error}")
 
 
 if __name__ == "__main__":
