@@ -21,7 +21,7 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md.
+Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md. The rows marked "local CI run of 90ad627" come from `.ci/run` on a fresh clone of commit 90ad627 (started 2026-12-21 09:25, empty HOME, copy of shared/ beside it), which had not finished when this was written: model_fft, logic, flow, wake-up, power-down, droop and both stability benches had ended, and the transfer bench was in its second round of intervals at every corner. In that run wake-up read 619.6, 619.9 and 619.5 ns, power-down 0.013, 0.020 and 1.12 uA, droop 0.081, 0.065 and 0.163%, and the phase margins 74.5, 86.3, 73.8 deg (follower) and 83.7, 93.0, 83.3 deg (integrator) at tt, ss and ff, as in the run of d227c83.
 
 | figure | tt | ss | ff | limit | source | run |
 |---|---|---|---|---|---|---|
@@ -40,12 +40,12 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | integrator phase margin | 83.7 deg | 93.0 deg | 83.3 deg | 60 deg | schematic | CI run |
 | wake-up, ENABLE to first valid code | 619.6 ns | 620.0 ns | 619.4 ns | 1000 ns | schematic | CI run |
 | residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
-| in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.45 ps | 0.60 ps (miss) | 0.40 ps | 0.5 ps rms | model, schematic block runs | benches/model_fft.py at ss and ff, the model on the transfer bench's block runs at tt, 2026-12-21, with the aperture bisected in 16 steps (before a11a95e) |
-| in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | same runs |
+| in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.35 ps | 0.61 ps (miss) | 0.41 ps | 0.5 ps rms | model, schematic block runs | local CI run of 90ad627 |
+| in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | local CI run of 90ad627 |
 | model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | | | 0.15 LSB | model against schematic | transfer bench at 1.5, 8.0 and 14.5 tap delays, 2026-12-21, before a11a95e |
-| delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp in the model_fft runs |
-| output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | benches/logic.py, 2026-12-21 |
-| output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | flow/run.py, 2026-12-21 |
+| delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp, local CI run of 90ad627 |
+| output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of 90ad627 |
+| output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of 90ad627 |
 
 At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c now lies inside the plan's range at every corner and interval. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
 
@@ -140,7 +140,7 @@ The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.45 and 0.40 ps) and missed at ss (0.60 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
 Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, and 1.512 mW with the output path on the kit's cells, above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
