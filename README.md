@@ -126,6 +126,8 @@ The whole converter has 2,043 transistors (scripts/device_count.py). A converter
 
 The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21) took 71 minutes and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml. The simulators' CPU, sampled every 30 s, came to about 375 core-minutes, of which about 15 belong to two single-core runs outside CI (the crossed corners and the late-flop bench) that shared the machine in the first 12 minutes. Up to 15 simulators ran at once and at least 3.3 GB stayed free. The fifth transfer interval at tt started last and ran alone for the last 13 minutes or so.
 
+The CI run of commit 90ad627 (started 2026-12-21 09:25 on a fresh clone, same conditions) had not ended when this was written, 68 minutes in: two simulators outside CI shared the machine for its first 50 minutes, and the transfer bench held back its second and third intervals at each corner for memory, because it rechecked the room only when its first interval ended; commit b11d7e7 rechecks every second. Its simulators had used about 460 core-minutes by then, with up to 14 at once and at least 2.5 GB free. The whole CI of the current commit has not been timed.
+
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
 | transfer | 3 corners x 5 intervals x 30 cycles at reltol 1e-3, and a tap-delay run each | 285 |
