@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import sys
+import threading
 import time
 
 import numpy as np
@@ -150,7 +151,7 @@ def wait_until_loaded(process, polls=300):
         time.sleep(1)
 
 
-def run_intervals(texts, folders):
+def run_intervals(texts, folders, started=None):
     """Run the interval decks side by side, up to three on a machine of eight cores. signoff runs
     the other corners and benches beside this one, so a further run starts only once the last
     one has loaded and room for about three more runs stays free. The room is checked again
@@ -164,6 +165,8 @@ def run_intervals(texts, folders):
             key = waiting.pop(0)
             running[key] = deck.start(texts[key], folders[key])
             wait_until_loaded(running[key])
+        if not waiting and started is not None:
+            started.set()
         done = [key for key, process in running.items() if process.poll() is not None]
         for key in done:
             deck.finish(running.pop(key), folders[key])
@@ -276,21 +279,44 @@ def main():
     texts = {interval: interval_deck(corner, vdd, temp, interval * tap_delay, cycles + 0.9, args.clk4_skew)
              for interval in args.intervals}
     folders = {interval: out / f"interval_{interval:g}" for interval in args.intervals}
-    run_intervals(texts, folders)
+    # The model's block runs start once every interval has, and take the room that is left.
+    started = threading.Event()
+    blocks = {}
+
+    def block_runs():
+        started.wait()
+        if blocks.get("skip"):
+            return
+        try:
+            blocks["results"] = model.run_blocks(corner, vdd, temp, out / "blocks")
+        except Exception as error:  # reported below as the model's missing figure
+            blocks["error"] = error
+
+    thread = threading.Thread(target=block_runs)
+    thread.start()
+    try:
+        run_intervals(texts, folders, started)
+    except BaseException:
+        blocks["skip"] = True
+        raise
+    finally:
+        started.set()
+        thread.join()
     records = {interval: read_record(folders[interval], vdd, cycles) for interval in args.intervals}
 
     means = report(records, tap_delay, fbi_after_t1, args.window_start, args.window, args.searches)
 
     # MODEL
-    # The block runs follow the intervals, which need the memory more. A model that gives no
-    # figure leaves model_error_lsb unprinted, which fails model_agreement alone.
+    # A model that gives no figure leaves model_error_lsb unprinted, which fails model_agreement alone.
     try:
-        parameters = model.parameters(model.run_blocks(corner, vdd, temp, out / "blocks"), vdd)
+        if "results" not in blocks:
+            raise measure.MeasureError(f"the block runs gave no figures: {blocks.get('error')}")
+        parameters = model.parameters(blocks["results"], vdd)
         for name, value in parameters.items():
             print(f"param_{name} = {value:.6g}")
         positions = model_intervals(log, tap_delay, args.intervals)
         model_report(parameters, positions, means, args.window_start, args.window, out / "model")
-    except (deck.DeckError, measure.MeasureError) as error:
+    except (deck.DeckError, measure.MeasureError, OSError) as error:
         print(f"# model: no figure: {error}")
 
 
