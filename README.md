@@ -47,7 +47,7 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of 90ad627 |
 | output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of 90ad627 |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c now lies inside the plan's range at every corner and interval. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI run of 90ad627), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 
