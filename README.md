@@ -21,7 +21,7 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md. The rows marked "local CI run of 90ad627" come from `.ci/run` on a fresh clone of commit 90ad627 (started 2026-12-21 09:25, empty HOME, copy of shared/ beside it), which had not finished when this was written: model_fft, logic, flow, wake-up, power-down, droop and both stability benches had ended, and the transfer bench was in its second round of intervals at every corner. In that run wake-up read 619.6, 619.9 and 619.5 ns, power-down 0.013, 0.020 and 1.12 uA, droop 0.081, 0.065 and 0.163%, and the phase margins 74.5, 86.3, 73.8 deg (follower) and 83.7, 93.0, 83.3 deg (integrator) at tt, ss and ff, as in the run of d227c83.
+Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md. The rows marked "local CI run of 90ad627" come from `.ci/run` on a fresh clone of commit 90ad627 (started 2026-12-21 09:25, empty HOME, copy of shared/ beside it), which had not finished when this was written: model_fft, logic, flow, wake-up, power-down, droop and both stability benches had ended, and the transfer bench had ended at tt and ss and was in its second round of intervals at ff. In that run wake-up read 619.6, 619.9 and 619.5 ns, power-down 0.013, 0.020 and 1.12 uA, droop 0.081, 0.065 and 0.163%, and the phase margins 74.5, 86.3, 73.8 deg (follower) and 83.7, 93.0, 83.3 deg (integrator) at tt, ss and ff, as in the run of d227c83.
 
 | figure | tt | ss | ff | limit | source | run |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
 | in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.35 ps | 0.61 ps (miss) | 0.41 ps | 0.5 ps rms | model, schematic block runs | local CI run of 90ad627 |
 | in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | local CI run of 90ad627 |
-| model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | 0.25 LSB (miss) | | 0.15 LSB | model against schematic | tt: transfer bench at 1.5, 8.0 and 14.5 tap delays, 2026-12-21, before a11a95e; ss: local CI run of 90ad627 |
-| static transfer at ss in the local CI run of 90ad627: error after one common offset, best-fit error, V1 beyond VT, offset c | | 0.050 LSB, 0.050 LSB, 0.72 unit, 0.38 to 0.45 unit | | 0.3 LSB, 0.3 LSB, 2 units | schematic | local CI run of 90ad627 |
+| model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | 0.25 LSB (miss) | | 0.15 LSB | model against schematic | local CI run of 90ad627 |
+| static transfer in the local CI run of 90ad627: error after one common offset, best-fit error, V1 beyond VT, offset c | 0.033 LSB, 0.017 LSB, 0.96 unit, 0.51 to 0.56 unit | 0.050 LSB, 0.050 LSB, 0.72 unit, 0.38 to 0.45 unit | | 0.3 LSB, 0.3 LSB, 2 units | schematic | local CI run of 90ad627 |
 | delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp, local CI run of 90ad627 |
 | output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of 90ad627 |
 | output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of 90ad627 |
