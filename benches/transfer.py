@@ -280,15 +280,16 @@ def main():
              for interval in args.intervals}
     folders = {interval: out / f"interval_{interval:g}" for interval in args.intervals}
     # The model's block runs start once every interval has, and take the room that is left.
-    started = threading.Event()
+    # A failed interval stops them, so the bench ends at once.
+    started, stop = threading.Event(), threading.Event()
     blocks = {}
 
     def block_runs():
         started.wait()
-        if blocks.get("skip"):
+        if stop.is_set():
             return
         try:
-            blocks["results"] = model.run_blocks(corner, vdd, temp, out / "blocks")
+            blocks["results"] = model.run_blocks(corner, vdd, temp, out / "blocks", stop=stop)
         except Exception as error:  # reported below as the model's missing figure
             blocks["error"] = error
 
@@ -297,7 +298,7 @@ def main():
     try:
         run_intervals(texts, folders, started)
     except BaseException:
-        blocks["skip"] = True
+        stop.set()
         raise
     finally:
         started.set()

@@ -1,7 +1,10 @@
 """Deck assembly and ngspice runs for the project's own bench drivers."""
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -125,6 +128,86 @@ def finish(process, folder):
     if code != 0 or errors:
         raise DeckError(f"ngspice failed in {folder}: " + "; ".join(errors[:3] or [f"exit {code}"]))
     return text
+
+
+# SHARED RUNS
+# The model's block decks are the same at one corner for every bench that needs them (model_fft and
+# transfer), and signoff runs those benches side by side; the first bench to claim a deck runs it
+# in build/shared_runs/KEY, and the others copy its folder once it is done.
+SHARED = ROOT / "build/shared_runs"
+ABSOLUTE_INCLUDE = re.compile(r"(?im)^\s*\.inc\w*\s+['\"]?(/[^'\"\s]+)")
+
+
+def deck_key(deck_text):
+    """A hash of a deck with every file that it includes by absolute path (signoff's header and
+    cell netlist, the kit's model files) taken by its content, not its path: two benches' copies of
+    signoff's header at one corner give one key, and a deck whose text or includes change another.
+    Comment lines of an include are left out: signoff heads each bench's cell netlist with its name."""
+    def content(match):
+        path = pathlib.Path(match[1])
+        if not path.is_file():
+            raise DeckError(f"missing SPICE include {path}")
+        lines = [line for line in path.read_bytes().split(b"\n") if not line.lstrip().startswith(b"*")]
+        return ".include sha256:" + hashlib.sha256(b"\n".join(lines)).hexdigest()
+    return hashlib.sha256(ABSOLUTE_INCLUDE.sub(content, deck_text).encode()).hexdigest()[:24]
+
+
+class SharedRun:
+    """One deck that several benches may need; claim() it before starting it."""
+
+    def __init__(self, deck_text, shared=None):
+        self.text = deck_text
+        self.key = deck_key(deck_text)
+        self.shared = pathlib.Path(shared or SHARED)
+        self.folder = self.shared / self.key
+        self.lock = None
+
+    def done(self):
+        return (self.folder / "done").is_file()
+
+    def claim(self):
+        """True once this process holds the deck and it is not done yet; False while another
+        process runs it, or once it is done."""
+        if self.done():
+            return False
+        self.shared.mkdir(parents=True, exist_ok=True)
+        handle = open(self.shared / f"{self.key}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return False
+        if self.done():
+            handle.close()
+            return False
+        self.lock = handle
+        return True
+
+    def start(self):
+        if self.lock is None:
+            raise DeckError(f"shared run {self.key} started without its claim")
+        shutil.rmtree(self.folder, ignore_errors=True)
+        return start(self.text, self.folder)
+
+    def finish(self, process):
+        """Wait for the run; a failed run is left without its mark, for the next claim to rerun."""
+        try:
+            finish(process, self.folder)
+            (self.folder / "done").write_text(self.key + "\n")
+        finally:
+            self.release()
+
+    def release(self):
+        if self.lock is not None:
+            self.lock.close()
+            self.lock = None
+
+    def copy_to(self, folder):
+        """The done run's files into a bench's own folder; returns its log."""
+        if not self.done():
+            raise DeckError(f"shared run {self.key} is not done")
+        shutil.copytree(self.folder, folder, dirs_exist_ok=True)
+        return (pathlib.Path(folder) / "run.log").read_text(errors="replace")
 
 
 def plain_deck(path, corner, vdd, temp):

@@ -56,24 +56,42 @@ def block_deck(name, corner, vdd, temp):
     return deck.plain_deck(ROOT / BLOCKS[name], corner, vdd, temp)
 
 
-def run_blocks(corner, vdd, temp, out, side_by_side=2):
+def run_blocks(corner, vdd, temp, out, side_by_side=2, shared=None, stop=None):
     """Run the block decks, side_by_side at a time, the long stage 1 deck first; returns their
-    figures by block."""
+    figures by block. A deck that another bench at this corner has run, or runs now, is not run
+    twice: its folder is copied once it is done (deck.SharedRun). Once the event stop is set,
+    the runs end and MeasureError is raised."""
     out = pathlib.Path(out)
+    runs = {name: deck.SharedRun(block_deck(name, corner, vdd, temp), shared) for name in BLOCKS}
     waiting = list(BLOCKS)
     running, results = {}, {}
-    while waiting or running:
-        # Each block deck holds about 1 GB, mostly the kit's per-instance models. signoff runs the
-        # converter benches beside it, whose runs take 1.7 GB each and wait for room for three more,
-        # so a deck starts only while that room and its own stay free.
-        while waiting and len(running) < side_by_side and deck.available_gb() > FREE_GB:
-            name = waiting.pop(0)
-            running[name] = deck.start(block_deck(name, corner, vdd, temp), out / name)
-        done = [name for name, process in running.items() if process.poll() is not None]
-        for name in done:
-            results[name] = figures(deck.finish(running.pop(name), out / name))
-        if not done:
-            time.sleep(1)
+    try:
+        while waiting or running:
+            if stop is not None and stop.is_set():
+                raise MeasureError("the block runs were stopped")
+            for name in list(waiting):
+                if runs[name].done():
+                    results[name] = figures(runs[name].copy_to(out / name))
+                    waiting.remove(name)
+                    continue
+                # Each block deck holds about 1 GB, mostly the kit's per-instance models. signoff runs
+                # the converter benches beside it, whose runs take 1.7 GB each and wait for room for
+                # three more, so a deck starts only while that room and its own stay free.
+                if len(running) < side_by_side and deck.available_gb() > FREE_GB and runs[name].claim():
+                    running[name] = runs[name].start()
+                    waiting.remove(name)
+            done = [name for name, process in running.items() if process.poll() is not None]
+            for name in done:
+                runs[name].finish(running.pop(name))
+                results[name] = figures(runs[name].copy_to(out / name))
+            if not done:
+                time.sleep(1)
+    finally:
+        # a failed deck ends the others that this bench started, so no claim outlives the bench
+        for name, process in running.items():
+            process.kill()
+            process.wait()
+            runs[name].release()
     post = subprocess.run([sys.executable, str(ROOT / "benches/gain_post.py")], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(out / "stage1"), SIGNOFF_VDD=str(vdd)))
     if post.returncode != 0:

@@ -136,18 +136,19 @@ The CI run of commit 90ad627 (started 2026-12-21 09:25 on a fresh clone, same co
 | gain | not in CI (9 minutes a sample at reltol 1e-4) | 50 |
 | power, power-down | 10 cycles at tt, 8 cycles at each corner | 15 |
 | droop, leak, stability | short decks at each corner | 20 |
-| model_fft | 3 corners x 8 block decks (the stage 1 deck at reltol 1e-4 about 9 minutes) and 2 model runs of 65,736 cycles | not in the plan's table |
-| transfer's model runs | the same block decks after the intervals, 3 corners, and 5 short model runs each | not in the plan's table |
+| model_fft | 3 corners x 7 block decks (the stage 1 deck at reltol 1e-4 about 9 minutes) and 2 model runs of 65,736 cycles | not in the plan's table |
+| transfer's model runs | the same block decks, run once for both benches at a corner (build/shared_runs), and 5 short model runs each | not in the plan's table |
+| fault pump2_ota_bias | the patched stage 2 deck and 2 model runs at each corner, about a minute of one core each | not in the plan's table |
 | logic, flow | Icarus about a minute; the stock flow about 4 minutes on 2 cores | not in the plan's table |
 ## Status
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault is not in CI, because rerunning model_fft at three corners does not fit the CI time, and the power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, is in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again. The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
 Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, and 1.512 mW with the output path on the kit's cells, above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
-Three planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83), a C1 unit left as a dummy in the layout script, which LVS catches, and the output path's LAG set to 1, which the logic bench catches with 1,704 failures.
+Four planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83, and the same in a run of the faults alone on 2026-12-21), a C1 unit left as a dummy in the layout script, which LVS catches, the output path's LAG set to 1, which the logic bench catches with 1,704 failures, and pump 2 biased from the OTA's line (tests/faults/pump2_ota_bias.patch), which puts the model's in-band error at 0.58 ps at tt and 1.11 ps at ss (signoff's faults check alone, 2026-12-21, schematic block runs) against 0.35 and 0.61 ps without it.
 
 FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md, before this change).
 

@@ -15,7 +15,7 @@ The output path forms Y = coarse + D1 - 4 (D2 - D2') with coarse and D1 two capt
 
 ## Parameters
 
-benches/model_fft.py runs these block decks at its corner and prints every parameter with its unit. The transfer bench runs the same decks for model_agreement.
+benches/model_fft.py runs these block decks at its corner and prints every parameter with its unit. The transfer bench needs the same decks for model_agreement. A deck is run once for both: the first bench to claim it runs it in build/shared_runs/, under a key made of the deck's text and the content of every file it includes, and the other copies its folder once it is done (lasmir/deck.py, SharedRun). The planted fault pump2_ota_bias runs in a copy of the project and its build, so there only the patched stage 2 deck is run again: at tt it moves the model's in-band error from 0.35 to 0.58 ps (2026-12-21, benches/model_fft.py on a patched copy, schematic block runs), above the 0.5 ps limit.
 
 | parameter | unit | block run |
 |---|---|---|
