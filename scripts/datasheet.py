@@ -45,6 +45,15 @@ def read_figures(path):
     return model.figures(path.read_text(errors="replace")) if path.is_file() else {}
 
 
+def bench_log(spec, bench, corner):
+    """A bench's log at a corner: command.log for the project's command benches, run.log for a deck."""
+    for name in ("command.log", "run.log"):
+        path = pathlib.Path(spec) / bench / corner / name
+        if path.is_file():
+            return path
+    raise MeasureError(f"no log of bench {bench} at {corner} in {spec}")
+
+
 def source(row):
     if row["row"] in MODEL_ROWS:
         return "model"
@@ -67,7 +76,7 @@ def transfer_plot(spec, path, plt):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     plotted = False
     for corner in CORNERS:
-        figures = read_figures(spec / "transfer" / corner / "run.log")
+        figures = read_figures(bench_log(spec, "transfer", corner))
         points = sorted((float(name[10:].replace("p", ".")), value) for name, value in figures.items()
                         if re.fullmatch(r"mean_code_\d+p\d+", name))
         if points:
@@ -91,7 +100,7 @@ def spectrum_plot(spec, corner, path, plt):
     records = sorted((spec / "model_fft" / corner).glob("**/model_*.txt"))
     if not records:
         return False
-    tap_ps = read_figures(spec / "model_fft" / corner / "run.log").get("param_tap_ps")
+    tap_ps = read_figures(bench_log(spec, "model_fft", corner)).get("param_tap_ps")
     if tap_ps is None:
         return False
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -137,6 +146,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args()
     build, out = pathlib.Path(args.build), pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     spec = build / "lasmir/spec"
     rows = read_values(spec / "values.csv")
     core_rows = read_values(build / "lasmir_stage1/spec/values.csv")
@@ -162,7 +172,7 @@ def main():
     # ESTIMATES AND PARAMETERS
     lines += ["", "## Model parameters and estimates", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    parameters = {corner: read_figures(spec / "model_fft" / corner / "run.log") for corner in CORNERS}
+    parameters = {corner: read_figures(bench_log(spec, "model_fft", corner)) for corner in CORNERS}
     names = sorted({name for figures in parameters.values() for name in figures
                     if name.startswith(("param_", "jitter_", "unit_ratio", "inband_ps_"))})
     for name in names:

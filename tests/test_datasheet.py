@@ -31,3 +31,14 @@ def test_missing_or_garbled_tables_fail(tmp_path):
     path.write_text("row,where,value,unit,netlist\ndroop,ff,high,%,schematic\n")
     with pytest.raises(MeasureError):
         datasheet.read_values(path)
+
+
+def test_bench_log_prefers_the_command_log_and_fails_without_one(tmp_path):
+    (tmp_path / "transfer/tt").mkdir(parents=True)
+    (tmp_path / "transfer/tt/command.log").write_text("mean_code_1p5 = 3.0\n")
+    (tmp_path / "droop/tt").mkdir(parents=True)
+    (tmp_path / "droop/tt/run.log").write_text("droop_pct = 0.08\n")
+    assert datasheet.bench_log(tmp_path, "transfer", "tt").name == "command.log"
+    assert datasheet.bench_log(tmp_path, "droop", "tt").name == "run.log"
+    with pytest.raises(MeasureError):
+        datasheet.bench_log(tmp_path, "transfer", "ss")

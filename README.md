@@ -21,7 +21,7 @@ IBIAS --> bias (five 10 uA outputs), VREF = VDD/2, VREF +- VT
 
 ## Results
 
-Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md. The rows marked "local CI run of 90ad627" come from `.ci/run` on a fresh clone of commit 90ad627 (started 2026-12-21 09:25, empty HOME, copy of shared/ beside it), which had not finished when this was written: model_fft, logic, flow, wake-up, power-down, droop and both stability benches had ended, and the transfer bench had ended at tt and ss and was in its second round of intervals at ff. In that run wake-up read 619.6, 619.9 and 619.5 ns, power-down 0.013, 0.020 and 1.12 uA, droop 0.081, 0.065 and 0.163%, and the phase margins 74.5, 86.3, 73.8 deg (follower) and 83.7, 93.0, 83.3 deg (integrator) at tt, ss and ff, as in the run of d227c83.
+Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.ci/run` on a fresh clone, SIGNOFF OPEN for signoff/lasmir.toml and SIGNOFF PASS for signoff/lasmir_stage1.toml), unless the run column says otherwise. The stage 1 core is drawn, but the converter benches run its schematic (see Design). The limits are those of the specification, and the converter benches run at the settings of doc/convergence.md. The rows marked "local CI run of e67cb2e" come from `.ci/run` on a fresh clone of commit e67cb2e (2026-12-21, empty HOME, copy of shared/ beside it), which ended with exit status 2 after 106 minutes on two items that are mended or listed since: the power bench at tt had not ended after signoff's default 30 minutes, so active power gave no figure there (the bench now has 120 minutes), and the model's planted circuit fault could not count as caught because its row already fails at ss (now on the pending list). Every other figure of that run is in doc/datasheet.md, generated from its tables; wake-up read 619.6, 619.9 and 619.5 ns, power-down 0.013, 0.020 and 1.12 uA, droop 0.081, 0.065 and 0.163%, and the phase margins 74.5, 86.3, 73.8 deg (follower) and 83.7, 93.0, 83.3 deg (integrator) at tt, ss and ff, as in the run of d227c83.
 
 | figure | tt | ss | ff | limit | source | run |
 |---|---|---|---|---|---|---|
@@ -40,15 +40,15 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | integrator phase margin | 83.7 deg | 93.0 deg | 83.3 deg | 60 deg | schematic | CI run |
 | wake-up, ENABLE to first valid code | 619.6 ns | 620.0 ns | 619.4 ns | 1000 ns | schematic | CI run |
 | residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
-| in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.35 ps | 0.61 ps (miss) | 0.41 ps | 0.5 ps rms | model, schematic block runs | local CI run of 90ad627 |
-| in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | local CI run of 90ad627 |
-| model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | 0.25 LSB (miss) | | 0.15 LSB | model against schematic | local CI run of 90ad627 |
-| static transfer in the local CI run of 90ad627: error after one common offset, best-fit error, V1 beyond VT, offset c | 0.033 LSB, 0.017 LSB, 0.96 unit, 0.51 to 0.56 unit | 0.050 LSB, 0.050 LSB, 0.72 unit, 0.38 to 0.45 unit | | 0.3 LSB, 0.3 LSB, 2 units | schematic | local CI run of 90ad627 |
-| delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp, local CI run of 90ad627 |
-| output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of 90ad627 |
-| output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of 90ad627 |
+| in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.35 ps | 0.61 ps (miss) | 0.41 ps | 0.5 ps rms | model, schematic block runs | local CI run of e67cb2e |
+| in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | local CI run of e67cb2e |
+| model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | 0.25 LSB (miss) | 0.21 LSB (miss) | 0.15 LSB | model against schematic | local CI run of e67cb2e |
+| static transfer in the local CI run of e67cb2e: error after one common offset, best-fit error, V1 beyond VT, offset c | 0.033 LSB, 0.017 LSB, 0.96 unit, 0.51 to 0.56 unit | 0.050 LSB, 0.050 LSB, 0.72 unit, 0.38 to 0.45 unit | 0.058 LSB, 0.050 LSB, 1.12 units, 0.51 to 0.55 unit | 0.3 LSB, 0.3 LSB, 2 units | schematic | local CI run of e67cb2e |
+| delay-line jitter, 16 units (estimate from .noise) | 92 fs | 125 fs | 104 fs | not a row | schematic | benches/noise_delay.sp, local CI run of e67cb2e |
+| output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of e67cb2e |
+| output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of e67cb2e |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI run of 90ad627), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI runs of 90ad627 and e67cb2e), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 41,102 um2 and 1,439 fF of wiring, and its zero pair steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff.
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 
@@ -127,7 +127,7 @@ The whole converter has 2,043 transistors (scripts/device_count.py). A converter
 
 The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21) took 71 minutes and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml. The simulators' CPU, sampled every 30 s, came to about 375 core-minutes, of which about 15 belong to two single-core runs outside CI (the crossed corners and the late-flop bench) that shared the machine in the first 12 minutes. Up to 15 simulators ran at once and at least 3.3 GB stayed free. The fifth transfer interval at tt started last and ran alone for the last 13 minutes or so.
 
-The CI run of commit 90ad627 (started 2026-12-21 09:25 on a fresh clone, same conditions) had not ended when this was written, 68 minutes in: two simulators outside CI shared the machine for its first 50 minutes, and the transfer bench held back its second and third intervals at each corner for memory, because it rechecked the room only when its first interval ended; commit b11d7e7 rechecks every second. Its simulators had used about 460 core-minutes by then, with up to 14 at once and at least 2.5 GB free. The whole CI of the current commit has not been timed.
+The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the part of its output on record shows SIGNOFF PASS for the stage 1 core but not which item of signoff/lasmir.toml failed. The local CI run of commit e67cb2e (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21 14:48 to 16:35) took 6,369 s, 106 minutes, and ended with exit status 2 on the power bench's time-out at tt and the model fault's verdict, both mended or listed since (see Results); the power bench's time-out fits the project CI's failure on 326ae4e, which ran the same scheduling. The machine's busy CPU over the run (/proc/stat) came to 761 core-minutes of 861, with up to 18 simulators at once and at least 1.8 GB free. The converter benches' second round of intervals (11.25 and 14.5 tap delays at each corner) started after 62 minutes and ended the run. The change since that run gives the power benches 120 minutes; the whole CI of the final commit was not run again in this session.
 
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
@@ -144,11 +144,11 @@ The CI run of commit 90ad627 (started 2026-12-21 09:25 on a fresh clone, same co
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, is in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again. The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of e67cb2e (`make datasheet`); it lacks the active power, which that run did not give. The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
 Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, and 1.512 mW with the output path on the kit's cells, above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
-Four planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83, and the same in a run of the faults alone on 2026-12-21), a C1 unit left as a dummy in the layout script, which LVS catches, the output path's LAG set to 1, which the logic bench catches with 1,704 failures, and pump 2 biased from the OTA's line (tests/faults/pump2_ota_bias.patch), which puts the model's in-band error at 0.58 ps at tt and 1.11 ps at ss (signoff's faults check alone, 2026-12-21, schematic block runs) against 0.35 and 0.61 ps without it.
+Four planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83, and the same in a run of the faults alone on 2026-12-21), a C1 unit left as a dummy in the layout script, which LVS catches, the output path's LAG set to 1, which the logic bench catches with 1,704 failures, and pump 2 biased from the OTA's line (tests/faults/pump2_ota_bias.patch), which puts the model's in-band error at 0.58, 1.11 and 2.26 ps at tt, ss and ff (signoff's faults check alone, 2026-12-21, schematic block runs) against 0.35, 0.61 and 0.41 ps without it; the last is not counted as caught while the row fails at ss (pending list).
 
 FB swept across both code boundaries of one tap at tt kept every 24-code mean within 0.049 LSB of a line of slope 1, with stage 1 in range throughout (doc/tap_sweep.md, before this change).
 

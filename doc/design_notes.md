@@ -86,6 +86,7 @@ Each design failure met while building Lasmir, with its cause and its fix.
 - A converter cycle at tt cost 40.0 s of one core at reltol 1e-3 and 63.2 s at 3e-4 (four cycles at 8.48 taps, 2,047 transistors, about 1,070 and 1,735 accepted time points a cycle). Device loading takes 73% of the analysis, and the P0 and P2 launches and returns hold about 800 of the points. Removing every dummy load (11% of the devices) made each iteration about 12% cheaper, so the cost follows the transistor count, because the kit's transistor subcircuit copies its models into every instance.
 - Fixed capacitors in place of the latch gates and switch drains behind the dummy loads (62 devices fewer) kept every unit delay within 0.03 ps but added 4.5% time points and iterations, and stopping the P2 launch after tap 16 (unit 17 as a NAND with LREF) left the points in the P2 windows unchanged, since the replica and taps 1 to 16 set the step there. Both were dropped. The sequencer's flip-flops take the clear's complement from the enable chain instead of building their own (18 devices fewer), which moved no phase edge by 1 ps at tt or ss (benches/review/sequencer.sp) and saved about 1.5%. Sharing the flip-flops' clock inverters moved edges by 3 to 25 ps and was dropped.
 - A hand-written copy of the delay unit came out 5 to 7 ps slower than the xschem cell, because the cell sets nrd=0 and nrs=0 and the kit's default adds source and drain resistance. Copies must carry the same parameters.
+- In the local CI run of e67cb2e the power bench at tt had not ended after signoff's default 30 minutes, and active power gave no figure. Cause: the power runs share the machine with the converter benches, up to 18 simulators on 8 cores, and the default time-out was set for a machine of their own. Fix: both power benches may take 120 minutes, as the converter benches may.
 
 ## Recombination
 
@@ -158,6 +159,7 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The stage 1 block deck (benches/gain.sp) gave no figure at ss: its last cycle, at a residual of 0.1 tap, read k = 7 (Q8 low). Cause: at ss, 1.62 V, -40 C flop 8 decides close to 0.1 tap after tap 8 crosses its complement in that deck, so the low residual lay on the flop's boundary. Fix: residuals of 0.2 and 0.8 tap. The model's parameters at ss then came out (run of 2026-12-21, schematic). At tt the gain figure moved from +0.76% at 0.1 and 0.9 tap to -1.86% at 0.2 and 0.8, at reltol 1e-4, which says the P0 step is not linear in the residual at the tap's ends; not traced.
 - The model's mean codes lay 0.21 to 0.25 LSB below the transistors' at 1.5, 8.0 and 14.5 tap delays at tt (benches/transfer.py, run of 2026-12-21). Cause: the offset c comes from the stage 1 block deck, where FBI clocks two sampler flops against sixteen in the converter, so its edge, which starts path B, is faster there. With all sixteen flops on FBI the deck reads c = 0.227 unit against 0.060 at tt (run of 2026-12-21, reltol 1e-4), which closes most of the 0.25 LSB, but its gain error moves from -1.9% to -3.1% as well. The sampler flops' aperture (benches/flop_aperture.sp: -0.031 and +0.024 tap at tt and ss) does not explain the gap. Not yet adopted, because the gain figure that comes with it is not traced (see the next note).
 - The model's in-band error at 8.0 tap delays read 0.45, 0.60 and 0.40 ps at tt, ss and ff, against 0.14 to 0.17 ps at 8.48 and 0.14 ps everywhere inside the tap at tt (scripts/model_review.py). Cause: 8.0 tap delays lies on a tap boundary, which the 0.1 LSB sine crosses twice a period. Where the code steps, D1 takes over the tap, and a residual gain error g leaves a step of g taps in the output each time, a square wave that the sine fit does not remove and whose harmonics fall in band. Lowering VT towards one unit in the model changed nothing (0.73 ps at tt with the sixteen-flop parameters, for VT of 2.4, 1.3 and 1.0 units), and the figure follows |g| (0.25 ps at +0.76%, 0.45 ps at -1.9%, 0.74 ps at -3.1%, tt). So the in-band row at a tap boundary needs the residual gain within about 1.5%, well inside the 5% of its own row. Open, with residual_gain.
+- model_fft and the transfer bench each ran the seven block decks at every corner, about 20 core-minutes a corner twice, and model_fft's block decks waited for memory behind the converter runs, so at tt it took 44 of its 60 minutes in the local CI run of 90ad627. Fix: a deck is run once at a corner for both benches (lasmir/deck.py, SharedRun, keyed on the deck and the content of its includes), and model_fft may take 120 minutes as the converter benches may. The first key took the included files whole and missed: signoff heads each bench's cell netlist with a comment that names the bench, so the two benches' keys differed; comment lines are now left out of the key.
 
 ## Output path on the kit's cells
 
