@@ -127,7 +127,7 @@ The whole converter has 2,043 transistors (scripts/device_count.py). A converter
 
 The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21) took 71 minutes and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml. The simulators' CPU, sampled every 30 s, came to about 375 core-minutes, of which about 15 belong to two single-core runs outside CI (the crossed corners and the late-flop bench) that shared the machine in the first 12 minutes. Up to 15 simulators ran at once and at least 3.3 GB stayed free. The fifth transfer interval at tt started last and ran alone for the last 13 minutes or so.
 
-The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the part of its output on record shows SIGNOFF PASS for the stage 1 core but not which item of signoff/lasmir.toml failed. The local CI run of commit e67cb2e (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21 14:48 to 16:35) took 6,369 s, 106 minutes, and ended with exit status 2 on the power bench's time-out at tt and the model fault's verdict, both mended or listed since (see Results); the power bench's time-out fits the project CI's failure on 326ae4e, which ran the same scheduling. The machine's busy CPU over the run (/proc/stat) came to 761 core-minutes of 861, with up to 18 simulators at once and at least 1.8 GB free. The converter benches' second round of intervals (11.25 and 14.5 tap delays at each corner) started after 62 minutes and ended the run. The change since that run gives the power benches 120 minutes; the whole CI of the final commit was not run again in this session.
+The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the part of its output on record shows SIGNOFF PASS for the stage 1 core but not which item of signoff/lasmir.toml failed. The local CI run of commit e67cb2e (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21 14:48 to 16:35) took 6,369 s, 106 minutes, and ended with exit status 2 on the power bench's time-out at tt and the model fault's verdict, both mended or listed since (see Results); the power bench's time-out fits the project CI's failure on 326ae4e, which ran the same scheduling. The machine's busy CPU over the run (/proc/stat) came to 761 core-minutes of 861, with up to 18 simulators at once and at least 1.8 GB free. The converter benches' second round of intervals (11.25 and 14.5 tap delays at each corner) started after 62 minutes and ended the run. The change since that run gives the power benches 120 minutes: run alone on this machine afterwards, the power bench at tt took 1,377 s of one core and read 1.426 mW (benches/block_current.py power, 2026-12-21, schematic), so beside the converter benches it needs more than the default 30 minutes. The whole CI of the final commit was not run again in this session.
 
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
