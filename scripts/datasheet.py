@@ -39,12 +39,6 @@ def read_values(path):
     return rows
 
 
-def read_figures(path):
-    """The "name = number" lines of a bench's log, or nothing where the log is missing."""
-    path = pathlib.Path(path)
-    return model.figures(path.read_text(errors="replace")) if path.is_file() else {}
-
-
 def bench_log(spec, bench, corner):
     """A bench's log at a corner: command.log for the project's command benches, run.log for a deck."""
     for name in ("command.log", "run.log"):
@@ -52,6 +46,11 @@ def bench_log(spec, bench, corner):
         if path.is_file():
             return path
     raise MeasureError(f"no log of bench {bench} at {corner} in {spec}")
+
+
+def bench_figures(spec, bench, corner):
+    """The "name = number" lines of a bench's log at a corner; a missing log fails."""
+    return model.figures(bench_log(spec, bench, corner).read_text(errors="replace"))
 
 
 def source(row):
@@ -76,7 +75,7 @@ def transfer_plot(spec, path, plt):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     plotted = False
     for corner in CORNERS:
-        figures = read_figures(bench_log(spec, "transfer", corner))
+        figures = bench_figures(spec, "transfer", corner)
         points = sorted((float(name[10:].replace("p", ".")), value) for name, value in figures.items()
                         if re.fullmatch(r"mean_code_\d+p\d+", name))
         if points:
@@ -96,11 +95,10 @@ def transfer_plot(spec, path, plt):
     return True
 
 
-def spectrum_plot(spec, corner, path, plt):
+def spectrum_plot(spec, corner, tap_ps, path, plt):
     records = sorted((spec / "model_fft" / corner).glob("**/model_*.txt"))
     if not records:
         return False
-    tap_ps = read_figures(bench_log(spec, "model_fft", corner)).get("param_tap_ps")
     if tap_ps is None:
         return False
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -172,7 +170,7 @@ def main():
     # ESTIMATES AND PARAMETERS
     lines += ["", "## Model parameters and estimates", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    parameters = {corner: read_figures(bench_log(spec, "model_fft", corner)) for corner in CORNERS}
+    parameters = {corner: bench_figures(spec, "model_fft", corner) for corner in CORNERS}
     names = sorted({name for figures in parameters.values() for name in figures
                     if name.startswith(("param_", "jitter_", "unit_ratio", "inband_ps_"))})
     for name in names:
@@ -188,7 +186,7 @@ def main():
     if transfer_plot(spec, out / "datasheet_transfer.png", plt):
         lines += ["Static transfer at three corners (transistors):", "", "![transfer](datasheet_transfer.png)", ""]
     worst = max(CORNERS, key=lambda corner: parameters[corner].get("inband_ps", -1))
-    if spectrum_plot(spec, worst, out / "datasheet_spectrum.png", plt):
+    if spectrum_plot(spec, worst, parameters[worst].get("param_tap_ps"), out / "datasheet_spectrum.png", plt):
         lines += [f"In-band spectrum of the model at {CORNERS[worst]}, the worst corner:", "",
                   "![spectrum](datasheet_spectrum.png)", ""]
     if tap_sweep_plot(out / "datasheet_tap_sweep.png", plt):
