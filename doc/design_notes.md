@@ -160,6 +160,7 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The model's mean codes lay 0.21 to 0.25 LSB below the transistors' at 1.5, 8.0 and 14.5 tap delays at tt (benches/transfer.py, run of 2026-12-21). Cause: the offset c comes from the stage 1 block deck, where FBI clocks two sampler flops against sixteen in the converter, so its edge, which starts path B, is faster there. With all sixteen flops on FBI the deck reads c = 0.227 unit against 0.060 at tt (run of 2026-12-21, reltol 1e-4), which closes most of the 0.25 LSB, but its gain error moves from -1.9% to -3.1% as well. The sampler flops' aperture (benches/flop_aperture.sp: -0.031 and +0.024 tap at tt and ss) does not explain the gap. Not yet adopted, because the gain figure that comes with it is not traced (see the next note).
 - The model's in-band error at 8.0 tap delays read 0.45, 0.60 and 0.40 ps at tt, ss and ff, against 0.14 to 0.17 ps at 8.48 and 0.14 ps everywhere inside the tap at tt (scripts/model_review.py). Cause: 8.0 tap delays lies on a tap boundary, which the 0.1 LSB sine crosses twice a period. Where the code steps, D1 takes over the tap, and a residual gain error g leaves a step of g taps in the output each time, a square wave that the sine fit does not remove and whose harmonics fall in band. Lowering VT towards one unit in the model changed nothing (0.73 ps at tt with the sixteen-flop parameters, for VT of 2.4, 1.3 and 1.0 units), and the figure follows |g| (0.25 ps at +0.76%, 0.45 ps at -1.9%, 0.74 ps at -3.1%, tt). So the in-band row at a tap boundary needs the residual gain within about 1.5%, well inside the 5% of its own row. Open, with residual_gain.
 - model_fft and the transfer bench each ran the seven block decks at every corner, about 20 core-minutes a corner twice, and model_fft's block decks waited for memory behind the converter runs, so at tt it took 44 of its 60 minutes in the local CI run of 90ad627. Fix: a deck is run once at a corner for both benches (lasmir/deck.py, SharedRun, keyed on the deck and the content of its includes), and model_fft may take 120 minutes as the converter benches may. The first key took the included files whole and missed: signoff heads each bench's cell netlist with a comment that names the bench, so the two benches' keys differed; comment lines are now left out of the key.
+- The first datasheet from a whole sign-off run (local CI run of e67cb2e) came out without its model parameters and plots. Cause: scripts/datasheet.py read each bench's run.log, which signoff writes only for deck benches; its command benches write command.log, and a missing log read as no figures. Fix: the generator reads the bench's own log and fails where there is none.
 
 ## Output path on the kit's cells
 
