@@ -205,3 +205,83 @@ def residual_offset(d1, residual, v1_start, v1_end, unit):
     if not -1 <= residual <= 2:
         raise MeasureError(f"a tap residual of {residual:.3f} lies outside -1 to 2 taps")
     return float(d1.mean() + (v1_end - v1_start) / (d1.size * unit) - residual)
+
+
+# COMPARATORS
+def crossings(time, wave, threshold):
+    """Times at which a waveform crosses the threshold either way, interpolated."""
+    time = _vector(time, "time", 2)
+    wave = _vector(wave, "wave", 2)
+    if time.size != wave.size:
+        raise MeasureError("time and wave differ in length")
+    above = wave > threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def staircase_threshold(levels, bits):
+    """Input at which a comparator's output rises, from one decision per level of a rising
+    staircase: the midpoint of the two levels between which the output goes from 0 to 1."""
+    levels = _vector(levels, "levels", 2)
+    bits = _vector(bits, "bits", 2)
+    if levels.size != bits.size:
+        raise MeasureError("levels and bits differ in length")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels do not rise at every step")
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("bits must be 0 or 1")
+    changes = np.nonzero(np.diff(bits))[0]
+    if changes.size != 1:
+        raise MeasureError(f"the output changes {changes.size} times across the staircase, not once")
+    index = changes[0]
+    if bits[index] != 0:
+        raise MeasureError("the output falls as the input rises")
+    return float((levels[index] + levels[index + 1]) / 2)
+
+
+def threshold_spread(thresholds, offsets):
+    """Largest offset magnitude, and the smallest gap between neighbouring thresholds given in
+    rising order (L, M, H); a negative gap means two thresholds cross."""
+    thresholds = _vector(thresholds, "thresholds", 2)
+    offsets = _vector(offsets, "offsets")
+    return float(np.max(np.abs(offsets))), float(np.min(np.diff(thresholds)))
+
+
+class WrongSelect(MeasureError):
+    """A cycle's selects ended on another select than its comparator decisions are due to give."""
+
+
+def d1_select(low, middle, high):
+    """Index of the high select, SEL7 to SEL10, from the decisions of L, M and H: M decides
+    first, H counts only with M high and L only with M low."""
+    return (3 if high else 2) if middle else (1 if low else 0)
+
+
+def select_settle(time, selects, start, stop, vdd, due):
+    """Time from start to the last mid-supply crossing of any select before stop, or None when
+    no select moves. Exactly one select must be high at stop, the one of index due."""
+    time = _vector(time, "time", 2)
+    selects = [_vector(wave, "select", 2) for wave in selects]
+    if not selects:
+        raise MeasureError("no selects")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} lies outside the record")
+    high = logic_levels([sample(time, wave, stop)[0] for wave in selects], vdd)
+    if high.sum() != 1:
+        raise MeasureError(f"{high.sum()} selects end high, not one")
+    if high[due] != 1:
+        raise WrongSelect(f"select {int(np.argmax(high))} ends high where select {due} is due")
+    inside = time <= stop
+    last = [edges[(edges > start) & (edges <= stop)] for edges in
+            (crossings(time[inside], wave[inside], vdd / 2) for wave in selects)]
+    last = [edges.max() for edges in last if edges.size]
+    return float(max(last) - start) if last else None
+
+
+def worst_settle(times):
+    """Largest settle time of the cycles in which a select moved."""
+    moved = [value for value in times if value is not None]
+    if not moved:
+        raise MeasureError("no select moved in any cycle")
+    return float(max(_vector(moved, "settle times")))

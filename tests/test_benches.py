@@ -9,6 +9,7 @@ from lasmir import deck, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import comparator  # noqa: E402
 import wakeup  # noqa: E402
 
 
@@ -88,3 +89,23 @@ def test_wait_until_loaded_returns_when_the_run_ends():
     transfer.wait_until_loaded(process, polls=30)
     assert process.poll() is not None
     assert 0 < transfer.deck.available_gb() < 4096
+
+
+# COMPARATOR BENCH
+def test_comparator_staircase_spans_both_references():
+    levels = comparator.staircase(1.8)
+    assert levels[0] == pytest.approx(0.864 - 0.075)
+    assert 0.936 + 0.075 - 3e-3 < levels[-1] <= 0.936 + 0.075 + 1e-9
+    assert np.diff(levels) == pytest.approx(np.full(levels.size - 1, 3e-3))
+
+
+def test_comparator_settle_levels_follow_the_other_side():
+    thresholds = {"l": 0.86, "m": 0.9, "h": 0.94}
+    drift = {"l": 2e-4, "m": -1e-4, "h": 0.0}
+    levels, measured = comparator.settle_levels(thresholds, drift)
+    assert [(name, side) for name, side, _ in measured] == [
+        ("l", "below"), ("l", "above"), ("m", "below"), ("m", "above"), ("h", "below"), ("h", "above")]
+    for name, side, k in measured:
+        sign = 1 if side == "above" else -1
+        assert levels[k] + drift[name] - thresholds[name] == pytest.approx(sign * 1.5e-3)
+        assert levels[k - 1] + drift[name] - thresholds[name] == pytest.approx(-sign * 1.5e-3)

@@ -239,3 +239,125 @@ def test_d2_end_correction_adds_back_stage2_ends():
         measure.d2_end_correction(d2, 2)
     with pytest.raises(MeasureError):
         measure.d2_end_correction(d2[:20], 4)
+
+
+# COMPARATORS
+def test_crossings_both_ways():
+    time = np.arange(8.0)
+    wave = np.array([0, 0, 2, 2, 0, 0, 2, 2])
+    assert measure.crossings(time, wave, 1.0) == pytest.approx([1.5, 3.5, 5.5])
+    assert measure.crossings(time, wave, 1.5) == pytest.approx([1.75, 3.25, 5.75])
+
+
+def test_staircase_threshold_midpoint_of_the_change():
+    levels = 0.9 + 1e-3 * np.arange(11)
+    assert measure.staircase_threshold(levels, levels > 0.9043) == pytest.approx(0.9045)
+    assert measure.staircase_threshold(levels - 0.9, levels > 0.9043) == pytest.approx(4.5e-3)
+    assert measure.staircase_threshold(levels, levels > 0.9011) == pytest.approx(0.9015)
+
+
+def test_staircase_threshold_refuses_falling_repeated_or_missing_changes():
+    levels = 1e-3 * np.arange(11)
+    with pytest.raises(MeasureError, match="falls"):
+        measure.staircase_threshold(levels, levels < 4.3e-3)
+    with pytest.raises(MeasureError, match="3 times"):
+        measure.staircase_threshold(levels, (levels > 4.3e-3) ^ (np.arange(11) == 7))
+    with pytest.raises(MeasureError, match="0 times"):
+        measure.staircase_threshold(levels, np.ones(11))
+
+
+def test_staircase_threshold_refuses_garbled_records():
+    levels = 1e-3 * np.arange(11)
+    bits = levels > 4.3e-3
+    with pytest.raises(MeasureError):
+        measure.staircase_threshold(levels[::-1], bits)
+    with pytest.raises(MeasureError):
+        measure.staircase_threshold(levels[:-1], bits)
+    with pytest.raises(MeasureError):
+        measure.staircase_threshold(np.r_[levels[:-1], np.nan], bits)
+    with pytest.raises(MeasureError):
+        measure.staircase_threshold(levels, 2 * bits)
+
+
+def test_threshold_spread_largest_offset_and_crossed_order():
+    assert measure.threshold_spread([0, 0.02, 0.05], [-0.005, 0.003, 0.001]) == pytest.approx((0.005, 0.02))
+    assert measure.threshold_spread([0, 0.03, 0.05], [0.003, -0.005, 0.001]) == pytest.approx((0.005, 0.02))
+    # H below M
+    assert measure.threshold_spread([0, 0.03, 0.02], [0, 0, 0]) == pytest.approx((0.0, -0.01))
+    with pytest.raises(MeasureError):
+        measure.threshold_spread([0, np.nan, 0.05], [0, 0, 0])
+
+
+TIME = np.linspace(0, 24e-9, 2401)
+
+
+def _toggles(edges, vdd=1.8):
+    """Four selects with SEL8 high at the start; each (select, time) pair toggles one select
+    with a 20 ps ramp centred on the time."""
+    selects = np.zeros((4, TIME.size))
+    selects[1] = vdd
+    for select, at in sorted(edges, key=lambda edge: edge[1]):
+        ramp = np.clip((TIME - at) / 20e-12 + 0.5, 0, 1)
+        start = selects[select][np.searchsorted(TIME, at - 10e-12) - 1]
+        selects[select] = np.where(TIME < at - 10e-12, selects[select], start + (vdd - 2 * start) * ramp)
+    return selects
+
+
+def test_d1_select_reads_bubbles_on_the_side_of_m():
+    assert [measure.d1_select(*bits) for bits in [(0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1)]] == [0, 1, 2, 3]
+    assert measure.d1_select(1, 0, 1) == 1
+    assert measure.d1_select(0, 1, 0) == 2
+    assert measure.d1_select(0, 1, 1) == 3
+
+
+def test_select_settle_takes_the_last_crossing_in_either_order():
+    selects = _toggles([(1, 2e-9), (2, 3e-9)])
+    assert measure.select_settle(TIME, selects, 1e-9, 20e-9, 1.8, 2) == pytest.approx(2e-9, abs=1e-12)
+    selects = _toggles([(2, 2e-9), (1, 3e-9)])
+    assert measure.select_settle(TIME, selects, 1e-9, 20e-9, 1.8, 2) == pytest.approx(2e-9, abs=1e-12)
+    # a glitch on SEL7 after both counts, and edges outside the window do not
+    selects = _toggles([(1, 2e-9), (2, 3e-9), (0, 4e-9), (0, 4.5e-9)])
+    assert measure.select_settle(TIME, selects, 1e-9, 20e-9, 1.8, 2) == pytest.approx(3.5e-9, abs=1e-12)
+    selects = _toggles([(1, 0.5e-9), (2, 3e-9), (2, 21e-9), (3, 21e-9)])
+    assert measure.select_settle(TIME, selects, 1e-9, 20e-9, 1.8, 2) == pytest.approx(2e-9, abs=1e-12)
+
+
+def test_select_settle_none_when_held_and_fails_off_one_hot():
+    assert measure.select_settle(TIME, _toggles([]), 1e-9, 20e-9, 1.8, 1) is None
+    with pytest.raises(MeasureError, match="2 selects"):
+        measure.select_settle(TIME, _toggles([(2, 3e-9)]), 1e-9, 20e-9, 1.8, 2)
+    with pytest.raises(MeasureError, match="0 selects"):
+        measure.select_settle(TIME, _toggles([(1, 3e-9)]), 1e-9, 20e-9, 1.8, 2)
+    undecided = _toggles([(1, 2e-9), (2, 3e-9)])
+    undecided[2, TIME > 19e-9] = 0.9
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.select_settle(TIME, undecided, 1e-9, 20e-9, 1.8, 2)
+
+
+def test_select_settle_refuses_a_select_other_than_the_due_one():
+    with pytest.raises(measure.WrongSelect, match="select 1 ends high where select 0"):
+        measure.select_settle(TIME, _toggles([]), 1e-9, 20e-9, 1.8, 0)
+    with pytest.raises(measure.WrongSelect):
+        measure.select_settle(TIME, _toggles([(1, 2e-9), (2, 3e-9)]), 1e-9, 20e-9, 1.8, 3)
+
+
+def test_select_settle_refuses_garbled_records():
+    selects = _toggles([(1, 2e-9), (2, 3e-9)])
+    with pytest.raises(MeasureError):
+        measure.select_settle(TIME, selects, 1e-9, 30e-9, 1.8, 2)
+    with pytest.raises(MeasureError):
+        measure.select_settle(TIME[:-1], selects, 1e-9, 20e-9, 1.8, 2)
+    selects[3, 100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.select_settle(TIME, selects, 1e-9, 20e-9, 1.8, 2)
+    with pytest.raises(MeasureError):
+        measure.select_settle(TIME, [], 1e-9, 20e-9, 1.8, 2)
+
+
+def test_worst_settle_skips_held_cycles():
+    assert measure.worst_settle([1e-9, None, 3e-9]) == pytest.approx(3e-9)
+    assert measure.worst_settle([3e-9, None, 1e-9]) == pytest.approx(3e-9)
+    with pytest.raises(MeasureError):
+        measure.worst_settle([None, None])
+    with pytest.raises(MeasureError):
+        measure.worst_settle([])

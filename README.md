@@ -138,11 +138,12 @@ The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the par
 | droop, leak, stability | short decks at each corner | 20 |
 | model_fft | 3 corners x 7 block decks (the stage 1 deck at reltol 1e-4 about 9 minutes) and 2 model runs of 65,736 cycles | not in the plan's table |
 | transfer's model runs | the same block decks, run once for both benches at a corner (build/shared_runs), and 5 short model runs each | not in the plan's table |
+| comparator | stage 1 with the extracted core at 3 corners, 74 to 79 cycles of threshold sweep and 12 of settling at reltol 1e-4, 5 to 9 minutes of one core each | not in the plan's table |
 | fault pump2_ota_bias | the patched stage 2 deck and 2 model runs at each corner, about a minute of one core each | not in the plan's table |
 | logic, flow | Icarus about a minute; the stock flow about 4 minutes on 2 cores | not in the plan's table |
 ## Status
 
-The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic.
+The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic. Its comparators fail extracted: H trips below M at tt and ff, the largest offset from a reference reads 41, 19 and 60 mV at tt, ss and ff, and at ss the comparators keep their last decision 1.5 mV from a threshold (benches/comparator.py, pending list).
 
 The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of e67cb2e (`make datasheet`); it lacks the active power, which that run did not give. The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
