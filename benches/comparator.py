@@ -18,7 +18,6 @@ TEDGE = 60e-12
 AHEAD = 0.2e-9         # V1, the references and the outputs are read this long before a CMP1 rise
 STEP = 3e-3
 REACH = 75e-3          # the staircase's reach beyond VREFL and VREFH
-NEAR = 1.5e-3          # V1's distance from a threshold in the settle run
 WARMUP = 2
 COMPARATORS = ["l", "m", "h"]
 REFERENCES = {"l": "vrefl", "m": "vref", "h": "vrefh"}
@@ -104,16 +103,17 @@ def cycles(record, count, vdd):
     return result
 
 
-def settle_levels(thresholds, drift):
-    """Per comparator two warm-up cycles above its threshold, then one below and one above.
-    Each measured level follows one on the threshold's other side, so the comparator's own
-    decision moves the selects wherever it is the one that D1 reads. Drift is how far V1 sits
-    from its source at each threshold."""
+def settle_levels(steps, brackets):
+    """Per comparator two warm-up cycles on the sweep's step just above its threshold, then the
+    step just below and the one above again. The sweep saw every comparator's decision on both
+    steps, so each measured cycle has a known due select, and each follows a step on the
+    threshold's other side, so the comparator's own decision moves the selects wherever it is
+    the one that D1 reads. Returns the levels and (comparator, side, cycle, step) per measure."""
     levels, measured = [], []
     for name in COMPARATORS:
-        above, below = thresholds[name] + NEAR - drift[name], thresholds[name] - NEAR - drift[name]
-        measured += [(name, "below", len(levels) + 2), (name, "above", len(levels) + 3)]
-        levels += [above, above, below, above]
+        below, above = brackets[name]
+        measured += [(name, "below", len(levels) + 2, below), (name, "above", len(levels) + 3, above)]
+        levels += [steps[above], steps[above], steps[below], steps[above]]
     return np.array(levels), measured
 
 
@@ -135,31 +135,26 @@ def main():
     for k in range(WARMUP, levels.size):
         outputs = " ".join(str(sweep[name][k]) for name in COMPARATORS)
         print(f"# sweep V1 - VREF {1e3 * (sweep['v1'][k] - sweep['vref'][k]):+7.2f} mV: L M H = {outputs}")
-    thresholds, offsets = {}, {}
+    thresholds, offsets, brackets = {}, {}, {}
     for name in COMPARATORS:
         bits = sweep[name][kept]
         try:
             thresholds[name] = measure.staircase_threshold(v1, bits)
             offsets[name] = measure.staircase_threshold(v1 - sweep[REFERENCES[name]][kept], bits)
+            brackets[name] = measure.staircase_bracket(steps, bits)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"comparator {name.upper()}: {error}") from None
 
-    # Kickback and leakage leave V1 off its source by up to a few tenths of a millivolt, so the
-    # settle levels are moved by the sweep's offset at each threshold.
-    drift = {name: float(np.interp(thresholds[name], v1, v1 - levels[kept])) for name in COMPARATORS}
-    print("# V1 less its source at the thresholds (mV): "
-          + " ".join(f"{name.upper()} {1e3 * drift[name]:+.3f}" for name in COMPARATORS))
-
     # SETTLING
-    levels, measured = settle_levels(thresholds, drift)
+    levels, measured = settle_levels(steps, brackets)
     record, cpu = simulate("Stage 1 comparator settling", levels, corner, vdd, temp, out / "settle")
     settle = cycles(record, levels.size, vdd)
     selects = [record[name] for name in SELECTS]
     print(f"# settle run: {levels.size} cycles, {cpu:.1f} s of CPU")
     times = []
-    for name, side, k in measured:
+    for name, side, k, step in measured:
         distance = 1e3 * (settle["v1"][k] - thresholds[name])
-        due = measure.d1_select(*(settle["v1"][k] > thresholds[other] for other in COMPARATORS))
+        due = measure.d1_select(*(sweep[other][WARMUP + step] for other in COMPARATORS))
         try:
             time = measure.select_settle(record["time"], selects, settle["rise"][k], settle["read"][k], vdd, due)
             shown = "selects held" if time is None else f"settled in {1e9 * time:.3f} ns"

@@ -220,9 +220,9 @@ def crossings(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def staircase_threshold(levels, bits):
-    """Input at which a comparator's output rises, from one decision per level of a rising
-    staircase: the midpoint of the two levels between which the output goes from 0 to 1."""
+def staircase_bracket(levels, bits):
+    """Indices of the two steps of a rising staircase between which a comparator's output,
+    one decision per step, goes from 0 to 1."""
     levels = _vector(levels, "levels", 2)
     bits = _vector(bits, "bits", 2)
     if levels.size != bits.size:
@@ -234,10 +234,18 @@ def staircase_threshold(levels, bits):
     changes = np.nonzero(np.diff(bits))[0]
     if changes.size != 1:
         raise MeasureError(f"the output changes {changes.size} times across the staircase, not once")
-    index = changes[0]
+    index = int(changes[0])
     if bits[index] != 0:
         raise MeasureError("the output falls as the input rises")
-    return float((levels[index] + levels[index + 1]) / 2)
+    return index, index + 1
+
+
+def staircase_threshold(levels, bits):
+    """Input at which a comparator's output rises, from one decision per level of a rising
+    staircase: the midpoint of the two levels between which the output goes from 0 to 1."""
+    below, above = staircase_bracket(levels, bits)
+    levels = np.asarray(levels, dtype=float)
+    return float((levels[below] + levels[above]) / 2)
 
 
 def threshold_spread(thresholds, offsets):

@@ -100,12 +100,14 @@ def test_comparator_staircase_spans_both_references():
 
 
 def test_comparator_settle_levels_follow_the_other_side():
-    thresholds = {"l": 0.86, "m": 0.9, "h": 0.94}
-    drift = {"l": 2e-4, "m": -1e-4, "h": 0.0}
-    levels, measured = comparator.settle_levels(thresholds, drift)
-    assert [(name, side) for name, side, _ in measured] == [
+    steps = 0.85 + 3e-3 * np.arange(40)
+    brackets = {"l": (3, 4), "m": (16, 17), "h": (29, 30)}
+    levels, measured = comparator.settle_levels(steps, brackets)
+    assert [(name, side) for name, side, _, _ in measured] == [
         ("l", "below"), ("l", "above"), ("m", "below"), ("m", "above"), ("h", "below"), ("h", "above")]
-    for name, side, k in measured:
-        sign = 1 if side == "above" else -1
-        assert levels[k] + drift[name] - thresholds[name] == pytest.approx(sign * 1.5e-3)
-        assert levels[k - 1] + drift[name] - thresholds[name] == pytest.approx(-sign * 1.5e-3)
+    for name, side, k, step in measured:
+        below, above = brackets[name]
+        assert step == (below if side == "below" else above)
+        assert levels[k] == steps[step]
+        assert levels[k - 1] == steps[above if side == "below" else below]
+    assert levels.size == 12

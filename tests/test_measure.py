@@ -256,6 +256,16 @@ def test_staircase_threshold_midpoint_of_the_change():
     assert measure.staircase_threshold(levels, levels > 0.9011) == pytest.approx(0.9015)
 
 
+def test_staircase_bracket_steps_either_side_of_the_change():
+    levels = 0.9 + 1e-3 * np.arange(11)
+    assert measure.staircase_bracket(levels, levels > 0.9043) == (4, 5)
+    assert measure.staircase_bracket(levels, levels > 0.9011) == (1, 2)
+    with pytest.raises(MeasureError, match="falls"):
+        measure.staircase_bracket(levels, levels < 0.9043)
+    with pytest.raises(MeasureError):
+        measure.staircase_bracket(levels[:-1], levels > 0.9043)
+
+
 def test_staircase_threshold_refuses_falling_repeated_or_missing_changes():
     levels = 1e-3 * np.arange(11)
     with pytest.raises(MeasureError, match="falls"):
