@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Rows 16 to 25 come from the review of the plan's second version, which added range to stage 1. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Rows 16 to 25 come from the review of the plan's second version, which added range to stage 1, and row 26 from the drawn stage 1 core. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - Bound the pulse to about two units.
      - In P0 a late edge sensed on B drives A high through A's driver, now a NAND of X and that edge, with matching copies on B's driver. benches/review/late_flop.sp places FB on flop 8's boundary by bisection and also leaves flop 8 unclocked (runs of 2026-12-21, schematic). Before the change A came 2.12 and 12.74 tap delays after B at tt and ss with the flop on its boundary, and never before RST1 with the flop unclocked (36.5 and 16.8 units of DN). After it A comes 1.52 and 2.01 tap delays after B on the boundary and 1.87 and 2.01 with the flop unclocked. At tt the flop on its boundary resolves before B, so there the unclocked record is the one that exercises the bound. Not run at ff.
+   * - 26
+     - Drawn comparators resolved late and H tripped below M.
+     - serious
+     - Each comparator is one compact, mirror-symmetric block.
+     - benches/comparator.py, extracted, 2026-12-22: offsets within 2.9 mV, gaps 33 to 39 mV, selects settled at most 4.4 ns after CMP1.

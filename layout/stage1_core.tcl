@@ -14,19 +14,12 @@ set track_pitch 0.7    ;# metal 3 tracks, 0.4 wide
 set zone_margin 0.5
 set riser_pitch 0.8    ;# metal 4 risers, 0.4 wide
 
-# Parallel units per device. The comparator input pairs are split in two so that
-# each pair can sit in ABBA order.
-set split {}
-foreach comparator {XCMPL XCMPM XCMPH} {
-    dict set split $comparator.XM2 2
-    dict set split $comparator.XM3 2
-}
-
 # ROWS
 # Bottom to top. A name takes the device's next unit; {dummy TYPE W L RAIL} is a unit
 # with every terminal on RAIL. Each row holds one device polarity, so one well covers
-# a PMOS row; row x is the detector, drawn as one cell below. The pump's output switches
-# have rows of their own next to it, so UP, UPB, DN and DNB stay short.
+# a PMOS row; x rows hold the detector and the three comparators, each drawn as one cell
+# below. The pump's output switches have rows of their own next to the detector, so UP,
+# UPB, DN and DNB stay short.
 set mirror_n [lrepeat 1 {dummy nfet_01v8 4 2.5 VSS}]
 # NMOS mirror: 16 units of W 4, L 2.5 in one row. XM3 (6 units) sits exactly on the
 # centre; XM7, XM8 and XM9 have three units each and lie within 0.2 unit pitch of it.
@@ -49,8 +42,7 @@ set rows [list \
     [list n {XCP.XM6 XCP.XM5}] \
     [list p {XCP.XM16 XCP.XM17}] \
     [list x XPFD] \
-    [list n COMPARATOR_N] \
-    [list p COMPARATOR_P]]
+    [list x {XCMPL XCMPM XCMPH}]]
 
 # NETLIST
 proc read_netlist {path} {
@@ -126,12 +118,12 @@ foreach port [dict get $cells stage1_core ports] {dict set top_map $port $port}
 if {[dict get $cells stage1_core ports] ne $ports} {error "stage1_core ports differ from $ports"}
 set devices [flatten $cells stage1_core "" $top_map]
 
-# The detector's devices are drawn by hand in its own section.
-set detector_devices {}
+# The detector's and comparators' devices are drawn by hand in their own sections.
+set hand_devices {}
 set other_devices {}
 foreach device $devices {
-    if {[string match XPFD.* [lindex $device 0]]} {
-        dict set detector_devices [lindex $device 0] $device
+    if {[string match XPFD.* [lindex $device 0]] || [string match XCMP?.* [lindex $device 0]]} {
+        dict set hand_devices [lindex $device 0] $device
     } else {
         lappend other_devices $device
     }
@@ -139,8 +131,8 @@ foreach device $devices {
 set devices $other_devices
 
 # UNITS
-# Each device outside the detector becomes nf x split single-finger units, each in its
-# own guard ring.
+# Each device outside the detector and comparators becomes nf single-finger units, each
+# in its own guard ring.
 set units {}
 set mim_units 0
 foreach device $devices {
@@ -153,53 +145,12 @@ foreach device $devices {
         set mim_nets $nets
         continue
     }
-    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-    set parts [expr {[dict exists $split $name] ? [dict get $split $name] : 1}]
-    set count [expr {$nf * $parts}]
+    set count [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
     set width [format %.3f [expr {[dict get $params w] / double($count)}]]
     if {[string match res_* $model]} {set width [dict get $params w]}
     dict set units $name [list $model $width [dict get $params l] $nets $count]
 }
 if {$mim_units < 1} {error "no C1 unit found"}
-
-# Rows named by block take that block's devices of one polarity in netlist order.
-proc block_row {units prefixes polarity} {
-    set names {}
-    foreach prefix $prefixes {
-        dict for {name unit} $units {
-            if {[string match $prefix.* $name] && [string index [lindex $unit 0] 0] eq $polarity} {
-                for {set i 0} {$i < [lindex $unit 4]} {incr i} {lappend names $name}
-            }
-        }
-    }
-    return $names
-}
-# Comparator input pairs in ABBA order between dummies, then the rest of the comparator.
-proc comparator_row {units polarity} {
-    set names {}
-    foreach comparator {XCMPL XCMPM XCMPH} {
-        if {$polarity eq "n"} {
-            lappend names {dummy nfet_01v8_lvt 1 0.5 VSS} $comparator.XM2 $comparator.XM3 \
-                $comparator.XM3 $comparator.XM2 {dummy nfet_01v8_lvt 1 0.5 VSS}
-            foreach name [block_row $units $comparator n] {
-                if {$name ni [list $comparator.XM2 $comparator.XM3]} {lappend names $name}
-            }
-        } else {
-            lappend names {*}[block_row $units $comparator p]
-        }
-    }
-    return $names
-}
-set expanded {}
-foreach row $rows {
-    lassign $row polarity names
-    switch -- $names {
-        COMPARATOR_N {set names [comparator_row $units n]}
-        COMPARATOR_P {set names [comparator_row $units p]}
-    }
-    lappend expanded [list $polarity $names]
-}
-set rows $expanded
 
 # DEVICE CELLS
 # The generator's contact calls are recorded while it draws, which gives each
@@ -223,9 +174,10 @@ proc rect {layer x1 y1 x2 y2} {
 proc grid {value} {expr {round($value * 200) / 200.0}}
 
 set cell_cache {}
+set hand_cells {}
 proc device_cell {model width length} {
-    global cell_cache
-    if {$model eq "detector"} {return $::detector_cell}
+    global cell_cache hand_cells
+    if {[dict exists $hand_cells $model]} {return [dict get $hand_cells $model]}
     set key [list $model $width $length]
     if {[dict exists $cell_cache $key]} {return [dict get $cell_cache $key]}
     set ::contacts {}
@@ -309,7 +261,8 @@ set driver_columns {
 
 # Exits: {NET ZONE edge SIDE TRACK} continues a track to the block's side on a fixed
 # track, so abutting blocks join; {NET ZONE via GAP} puts a metal 3 landing on the
-# net's track in that gap.
+# net's track in that gap; {NET ZONE track TRACK} fixes the net's track in the zone, and
+# {NET - riser GAP} its riser.
 set flop_exits {
     {XPFD.Y1 channel edge right 0} {XPFD.R channel edge right 1} {RST1 channel edge right 2}
     {A channel via 1} {XPFD.Q1 top via 6}
@@ -324,12 +277,31 @@ set driver_exits {
     {XPFD.Q1 top via 14} {SWAP channel via 15} {XPFD.Q2 top via 17}
 }
 
+# COMPARATOR COLUMNS
+# Each comparator is one block, mirror-symmetric about its centre except for the input
+# pair, which sits in ABBA order in the middle. The cross-coupled pair, its precharge
+# devices and the output inverters follow on either side, and the SR latch closes each
+# end, so LP and LN, XP and XN, SP and SN see the same wiring. The StrongARM nodes have
+# fixed channel tracks between the latch outputs, which hold still while the pair decides.
+set comparator_columns {
+    {XNORB.XM2 XNORB.XM4} {XNORB.XM1 XNORB.XM3} {XIP.XM1 XIP.XM2} {XM8 -} {XM6 XM4} {XM10/r XM1/r}
+    {- XM24} {- XM2} {- XM2/r} {- XM3} {- XM3/r} {- XM25}
+    {XM11 XM1} {XM7/r XM5/r} {XM9/r -} {XIN.XM1/r XIN.XM2/r} {XNORO.XM1/r XNORO.XM3/r} {XNORO.XM2/r XNORO.XM4/r}
+}
+set comparator_exits {
+    {V1 channel via 7} {VREF channel via 9} {CMP1 channel via 6} {MB top via 1} {M top via 15}
+    {V1 channel track 0} {VREF channel track 1} {M channel track 2} {XCMPM.LP channel track 3}
+    {XCMPM.LN channel track 4} {MB channel track 5} {CMP1 channel track 6}
+    {MB - riser 0} {XCMPM.SP - riser 1} {XCMPM.LP - riser 3} {XCMPM.XP - riser 5}
+    {CMP1 - riser 8} {XCMPM.XN - riser 11} {XCMPM.LN - riser 13} {XCMPM.SN - riser 15} {M - riser 16}
+}
+
 # Flop B is drawn as the mirror image of flop A, so both must have the same devices.
-dict for {name device} $detector_devices {
+dict for {name device} $hand_devices {
     if {![string match XPFD.XFLOPA.* $name]} continue
     set twin [string map {XFLOPA XFLOPB} $name]
-    if {![dict exists $detector_devices $twin]
-            || [lrange [dict get $detector_devices $twin] 3 3] ne [lrange $device 3 3]} {
+    if {![dict exists $hand_devices $twin]
+            || [lrange [dict get $hand_devices $twin] 3 3] ne [lrange $device 3 3]} {
         error "flop B differs from flop A at $twin"
     }
 }
@@ -367,7 +339,7 @@ proc mos_unit {model width length polarity} {
 # PLAN
 # Columns, units and terminals, risers in the gaps, and tracks in each zone.
 proc plan_block {prefix columns exits} {
-    global detector_devices detector_gap
+    global hand_devices detector_gap
     set count {}
     foreach column $columns {
         foreach entry $column {if {$entry ne "-"} {dict incr count [string map {/r ""} $entry]}}
@@ -382,7 +354,7 @@ proc plan_block {prefix columns exits} {
             if {$entry eq "-"} continue
             set turned [string match */r $entry]
             set entry [string map {/r ""} $entry]
-            lassign [dict get $detector_devices $prefix$entry] name model nets params
+            lassign [dict get $hand_devices $prefix$entry] name model nets params
             lappend names $name
             if {$turned} {set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]}
             if {[string index $model 0] ne $polarity} {error "$name is not a ${polarity}fet"}
@@ -441,12 +413,17 @@ proc plan_block {prefix columns exits} {
         dict lappend net_xs $net $x
     }
     set via_gaps {}
+    set riser_gaps {}
     foreach exit $exits {
-        lassign $exit net zone kind
+        lassign $exit net zone kind value
+        if {$kind eq "riser"} {
+            dict set riser_gaps $net $value
+            continue
+        }
         dict lappend net_zones $net $zone
         if {$kind eq "via"} {
-            dict lappend via_gaps $net [lindex $exit 3]
-            dict lappend net_xs $net [lindex $gaps [lindex $exit 3]]
+            dict lappend via_gaps $net $value
+            dict lappend net_xs $net [lindex $gaps $value]
         }
     }
 
@@ -458,6 +435,13 @@ proc plan_block {prefix columns exits} {
         set zones [lsort -unique $zones]
         if {$net eq "VDD" || $net eq "VSS"} {lappend zones rail}
         if {[llength $zones] < 2} continue
+        if {[dict exists $riser_gaps $net]} {
+            set best [dict get $riser_gaps $net]
+            if {$best in $used} {error "riser gap $best of $net in $prefix is taken"}
+            lappend used $best
+            dict set risers $net [list $best $zones]
+            continue
+        }
         set xs [lsort -real [dict get $net_xs $net]]
         set middle [lindex $xs [expr {[llength $xs] / 2}]]
         set best ""
@@ -489,11 +473,13 @@ proc plan_block {prefix columns exits} {
     set fixed {}
     foreach exit $exits {
         lassign $exit net zone kind value track
-        if {$kind eq "via"} {
-            dict lappend spans [list $net $zone] [lindex $gaps $value]
-        } else {
-            dict lappend spans [list $net $zone] [expr {$value eq "left" ? 0.0 : $block_width}]
-            dict set fixed [list $net $zone] $track
+        switch -- $kind {
+            via {dict lappend spans [list $net $zone] [lindex $gaps $value]}
+            edge {
+                dict lappend spans [list $net $zone] [expr {$value eq "left" ? 0.0 : $block_width}]
+                dict set fixed [list $net $zone] $track
+            }
+            track {dict set fixed [list $net $zone] $value}
         }
     }
     set tracks {}
@@ -727,10 +713,14 @@ set flop_plan [plan_block XPFD.XFLOPA. $flop_columns $flop_exits]
 set reset_plan [plan_block XPFD. $reset_columns $reset_exits]
 set driver_plan [plan_block XPFD. $driver_columns $driver_exits]
 set drawn [lsort -unique [concat [dict get $flop_plan names] [dict get $reset_plan names] [dict get $driver_plan names]]]
-set wanted [lsort [lsearch -all -inline -not [dict keys $detector_devices] XPFD.XFLOPB.*]]
+set wanted [lsort [lsearch -all -inline -not [dict keys $hand_devices XPFD.*] XPFD.XFLOPB.*]]
 if {$drawn ne $wanted} {error "detector columns miss or add devices"}
 set upper_geometry [block_geometry [list $flop_plan $reset_plan]]
 set driver_geometry [block_geometry [list $driver_plan]]
+set comparator_plan [plan_block XCMPM. $comparator_columns $comparator_exits]
+set drawn [lsort -unique [dict get $comparator_plan names]]
+if {$drawn ne [lsort [dict keys $hand_devices XCMPM.*]]} {error "comparator columns miss or add devices"}
+set comparator_geometry [block_geometry [list $comparator_plan]]
 
 snap internal
 set flop_landings [draw_block detector_flop $flop_plan $upper_geometry]
@@ -804,6 +794,19 @@ proc pin {net x y direction} {
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.21}] [expr {$x + 0.16}] [expr {$y + 0.21}]
     lappend pins [list $net [list $x $y] $direction]
 }
+# A hand-drawn cell's terminals are its pins in drawing order; returns their nets.
+proc hand_cell {name outline} {
+    global pins hand_cells
+    set nets {}
+    set terminals {}
+    foreach item $pins {
+        lassign $item net position direction
+        lappend terminals [list [llength $nets] $position $direction]
+        lappend nets $net
+    }
+    dict set hand_cells $name [list $name $outline $terminals]
+    return $nets
+}
 proc lead {x y0 y1} {
     rect m3 [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.2}]
 }
@@ -842,15 +845,71 @@ foreach {net y direction x} [list VSS [expr {$rail_height / 2.0}] down [expr {$o
     pin $net $x $y $direction
 }
 
-set detector_nets {}
-set detector_terminals {}
-foreach item $pins {
-    lassign $item net position direction
-    lappend detector_terminals [list [llength $detector_nets] $position $direction]
-    lappend detector_nets $net
-}
-set detector_cell [list detector [list $outline_left $outline_bottom [expr {$right + 0.5}] $outline_top] $detector_terminals]
+set detector_nets [hand_cell detector [list $outline_left $outline_bottom [expr {$right + 0.5}] $outline_top]]
 dict set units XPFD [list detector 0 0 $detector_nets 1]
+
+# COMPARATOR CELL
+# Drawn once from M's devices. The inputs leave at the lower edge and the clock and
+# outputs at the upper one, so CMP1 and the outputs run nowhere near V1.
+set comparator_landings [draw_block comparator_block $comparator_plan $comparator_geometry]
+set comparator_width [dict get $comparator_plan width]
+set comparator_height [dict get $comparator_geometry height]
+cellname create comparator
+load comparator
+box values 0 0 0 0
+box position 0 0
+getcell comparator_block child 0 0
+
+set pins {}
+set outline_left -3.0
+set outline_bottom -0.7
+set outline_top [expr {$comparator_height + 0.7}]
+foreach landing $comparator_landings {
+    lassign $landing net x y
+    if {$net in {V1 VREF}} {
+        set pin_y [expr {$outline_bottom + $pin_margin}]
+        set direction down
+    } else {
+        set pin_y [expr {$outline_top - $pin_margin}]
+        set direction up
+    }
+    lead $x $y $pin_y
+    rect via2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
+    pin $net $x $pin_y $direction
+}
+rect m1 [expr {$outline_left + 0.5}] 0 0.5 $rail_height
+rect m1 [expr {$outline_left + 0.5}] [expr {$comparator_height - $rail_height}] 0.5 $comparator_height
+foreach {net y direction} [list VSS [expr {$rail_height / 2.0}] down VDD [expr {$comparator_height - $rail_height / 2.0}] up] {
+    set x [expr {$outline_left + 0.8}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    pin $net $x $y $direction
+}
+
+set comparator_nets [hand_cell comparator [list $outline_left $outline_bottom [expr {$comparator_width + 0.5}] $outline_top]]
+
+# L and H are placed copies of M's drawing, so their devices must equal M's.
+proc instance_nets {cells cell name} {
+    foreach words [dict get $cells $cell body] {
+        if {[lindex $words 0] eq $name} {return [lrange $words 1 end-1]}
+    }
+    error "no instance $name in $cell"
+}
+foreach comparator {XCMPL XCMPM XCMPH} {
+    set map {}
+    foreach outer [instance_nets $cells stage1_core XCMPM] net [instance_nets $cells stage1_core $comparator] {
+        dict set map $outer $net
+    }
+    dict for {name device} $hand_devices {
+        if {![string match XCMPM.* $name]} continue
+        set twin [string map [list XCMPM $comparator] $name]
+        if {![dict exists $hand_devices $twin]
+                || [lrange [dict get $hand_devices $twin] 1 1] ne [lrange $device 1 1]
+                || [lrange [dict get $hand_devices $twin] 3 3] ne [lrange $device 3 3]} {
+            error "$comparator differs from XCMPM at $twin"
+        }
+    }
+    dict set units $comparator [list comparator 0 0 [lmap net $comparator_nets {dict get $map $net}] 1]
+}
 
 # PLACEMENT
 snap internal

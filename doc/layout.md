@@ -1,12 +1,12 @@
 # Stage 1 core layout
 
-The stage 1 core (phase detector, charge pump, C1 and comparators L, M and H) is drawn by layout/stage1_core.tcl, a Magic script that places the kit's device generators and wires them on named tracks. The script reads its devices and nets from the schematic's netlist (build/xschem/stage1_core.spice), so a size changed in the schematic is drawn without an edit here. The pump and comparators are placed in rows by the script, and the detector is drawn by hand as a compact cell. `make layout` draws build/layout/stage1_core.gds and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. scripts/layout_png.py renders doc/stage1_core_layout.png.
+The stage 1 core (phase detector, charge pump, C1 and comparators L, M and H) is drawn by layout/stage1_core.tcl, a Magic script that places the kit's device generators and wires them on named tracks. The script reads its devices and nets from the schematic's netlist (build/xschem/stage1_core.spice), so a size changed in the schematic is drawn without an edit here. The pump is placed in rows by the script, and the detector and the comparators are drawn by hand as compact cells. `make layout` draws build/layout/stage1_core.gds and runs DRC, LVS and extraction through signoff/lasmir_stage1.toml. scripts/layout_png.py renders doc/stage1_core_layout.png.
 
 ![stage 1 core](stage1_core_layout.png)
 
 ## Floorplan
 
-Outside the detector every finger is drawn as its own single-finger device inside its own guard ring, and the rings tie the wells and the substrate. A multi-finger device becomes parallel units, which LVS merges again. The rows hold one polarity each, so one well covers a PMOS row. From the bottom:
+Outside the detector and the comparators every finger is drawn as its own single-finger device inside its own guard ring, and the rings tie the wells and the substrate. A multi-finger device becomes parallel units, which LVS merges again. The rows hold one polarity each, so one well covers a PMOS row. From the bottom:
 
 | row | content |
 |---|---|
@@ -15,11 +15,11 @@ Outside the detector every finger is drawn as its own single-finger device insid
 | 3 | pump DN switches (XM6, XM5) |
 | 4 | pump UP switches (XM16, XM17) |
 | 5 | phase detector, drawn by hand (below) |
-| 6, 7 | comparators L, M and H side by side, NMOS then PMOS |
+| 6 | comparators L, M and H, each drawn by hand as one cell (below), side by side |
 
 The four output switches of the pump have rows of their own right under the detector, so UP, UPB, DN and DNB reach their gates without crossing the tall mirror and resistor rows. C1 sits left of the switch rows, so V1 reaches the switches over a few micrometres.
 
-Outside the detector, wiring uses four layers in fixed roles:
+Between the cells, wiring uses four layers in fixed roles:
 
 - metal 1 is the generators' own, plus via pads;
 - metal 2 is one straight vertical stub per terminal: drain, source and ring upwards, gate downwards;
@@ -49,7 +49,7 @@ Wiring of the detector's nodes in the extracted netlist (capacitance to every ot
 | Q | 15.6 fF | 15.0 fF | 35.5 and 40.9 fF |
 | XP | 1.1 fF | 1.1 fF | 2.8 and 3.4 fF |
 | YN | 2.1 fF | 2.1 fF | 4.6 and 4.4 fF |
-| A, B | 2.3 fF | 2.7 fF | 6.6 and 7.5 fF |
+| A, B | 2.3 fF | 2.4 fF | 6.6 and 7.5 fF |
 
 | output | UP | UPB | DN | DNB |
 |---|---|---|---|---|
@@ -58,6 +58,32 @@ Wiring of the detector's nodes in the extracted netlist (capacitance to every ot
 
 Moving the pump switches lengthened the pump's inner nodes a little: SN carries 10.8 fF (was 7.3 fF) and SP 18.3 fF (was 15.4 fF).
 
+## Comparators
+
+Each comparator is one block drawn the detector's way, with every device of the StrongARM latch, its output inverters and its SR latch in one PMOS row over one NMOS row. The block is mirror-symmetric about its centre, so LP and LN, XP and XN, and SP and SN see the same wiring. L and H are placed copies of M's drawing, and the script refuses a comparator whose devices differ from M's.
+
+| columns, left to right | devices |
+|---|---|
+| 1, 2 | SR latch NOR on SP (OUTB side) |
+| 3 | inverter LP to SP |
+| 4, 5 | precharge of LP, cross-coupled pair on LN (XM6 over XM4) |
+| 6 | precharge of XP over one half of the tail |
+| 7 to 12 | gate-charge dummy XM24, input pair XM2 XM2 XM3 XM3, gate-charge dummy XM25 |
+| 13 to 18 | the mirror image: precharge of XN over the tail's other half, XM7 over XM5, precharge of LN, inverter LN to SN, SR latch NOR on SN (OUT side) |
+
+The StrongARM nodes have fixed channel tracks. LP and LN lie on neighbouring tracks between the comparator's own outputs M and MB, which hold until the SR latch flips, after the decision. V1 and the reference take the two tracks nearest the input pair, and CMP1 the track at the far side of the channel. CMP1's riser sits on the block's centre line between the V1 and reference gates. Both inputs leave at the block's lower edge, while CMP1 and the outputs leave at the upper one. No net of one comparator runs beside another's: there are 4 um and the supply pins between neighbouring blocks.
+
+Wiring of the comparators' nodes in the extracted netlist (capacitance to every other net; the inner nodes of the three comparators agree within 0.05 fF):
+
+| node | wiring | before this drawing (L, M, H) |
+|---|---|---|
+| LP, LN | 9.0 fF, 9.0 fF | 25.6 to 38.9 fF, 25.8 to 46.4 fF |
+| XP, XN | 5.2 fF, 5.1 fF | 18.7 to 22.4 fF, 20.0 to 22.2 fF |
+| SP, SN | 3.4 fF, 3.1 fF | 17.4 to 28.3 fF, 17.9 to 27.2 fF |
+| outputs (L, M, H and their complements) | 10.0 to 11.3 fF | 19.2 to 29.8 fF |
+
+V1 carries 1.05 fF to CMP1, 0.35 fF from each comparator, as much as each reference carries. Most of it lies in the gate-charge dummies, whose drain and source are CMP1 beside a gate on the input.
+
 ## Matching
 
 | structure | order | note |
@@ -65,37 +91,46 @@ Moving the pump switches lengthened the pump's inner nodes a little: SN carries 
 | detector flops A and B | one drawn flop, B mirrored about the detector's centre line | Y, R and RST1 on shared tracks through the reset gates |
 | NMOS mirror (XM2, XM3, XM7, XM8, XM9), 16 units of W 4, L 2.5 | D 7 3 8 9 3 9 3 2 8 3 7 3 8 7 3 9 D | XM3 on the row's centre; XM7, XM8 and XM9 within 0.2 unit pitch of it; XM2 has one unit |
 | PMOS mirror (XM12, XM13, XM14), 10 units, L 3 | D 14 12 14 13 14 14 13 14 12 14 D | mirror-symmetric, one centroid for all three |
-| comparator input pair (XM2, XM3), each as two units of W 1 | D A B B A D | in each of the three comparators |
+| comparator input pair (XM2, XM3), each as two units of W 1 | XM24 A A B B XM25 | in each of the three comparators, mirror-symmetric, so XP and XN carry the same wiring |
 | C1 | dummy ring around the units | units in the middle row of a 3-row array; dummies have top and bottom plates tied to VSS |
 
-D is a dummy with every terminal on its rail, which LVS drops. The gate-charge dummies XM24 and XM25 of each comparator sit next to the pair.
+D is a dummy with every terminal on its rail, which LVS drops. The comparator's pair is side by side rather than in common-centroid order: in A B B A the outer units put one more column of wire on XP than on XN (6.3 against 4.8 fF), while the pair's two halves lie only 3.3 um apart. The gate-charge dummies XM24 and XM25 of each comparator sit at the pair's ends.
 
 ## Results
 
-Run of `signoff run signoff/lasmir_stage1.toml -j 2` on 2026-12-21 on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1. DRC, LVS, extraction, the droop row at tt, ss and ff and the planted fault (C1 unit left as a dummy, caught by LVS) passed. The verdict was SIGNOFF FAIL only because the pending row of the droop at ss no longer has anything under it.
+Run of `signoff run signoff/lasmir_stage1.toml -j 3` on 2026-12-22 on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1. DRC, LVS, extraction, the droop and comparator rows at tt, ss and ff and the planted fault (C1 unit left as a dummy, caught by LVS) passed.
 
 | check | result |
 |---|---|
 | DRC (KLayout deck and Magic full rules) | no violation |
 | LVS | 155 devices and 19 ports match |
-| area (stage1_core.area_um2) | 41,102 um2 |
-| wiring capacitance (stage1_core.wiring_fF) | 1,439 fF |
+| area (stage1_core.area_um2) | 24,560 um2 |
+| wiring capacitance (stage1_core.wiring_fF) | 1,040 fF |
 
 The droop bench (benches/droop_core.sp) runs two copies of the extracted core with the project's follower and delay unit as bench parts. One gets a pair one tap delay apart, the other a zero pair from a second driver on the same source, and the unit is the difference of their steps, so a detector offset is not taken for residual charge. A unit of zero or less makes the figure fail.
 
 | corner | one-tap step | zero-pair step | unit | droop over one cycle | droop, share of the unit |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 16.0 mV | 0.67 mV | 15.3 mV | 0.017 mV | 0.11% |
-| ss, 1.62 V, -40 C | 19.9 mV | 0.84 mV | 19.1 mV | 0.022 mV | 0.12% |
-| ff, 1.98 V, 125 C | 15.8 mV | 1.59 mV | 14.2 mV | 0.020 mV | 0.14% |
+| tt, 1.8 V, 27 C | 18.0 mV | 2.08 mV | 15.9 mV | 0.020 mV | 0.12% |
+| ss, 1.62 V, -40 C | 20.2 mV | 0.43 mV | 19.8 mV | 0.027 mV | 0.14% |
+| ff, 1.98 V, 125 C | 17.8 mV | 3.05 mV | 14.7 mV | 0.023 mV | 0.16% |
 
-On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21).
+On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21). The drawn zero-pair step was 0.67, 0.84 and 1.59 mV before the comparators were redrawn. The detector is unchanged, but B lost 0.35 fF of wiring (2.4 against 2.7 fF), so A and B now differ by 0.08 fF.
 
-At ss the precharge of X is not finished when the pair arrives 1 ns after RST1 falls: X stands at 1.14 V in both flops, and Y falls 92 ps after A and 72 ps after B. The 20 ps between the flops comes from the bench, whose A also drives the second core and the delay unit (the schematic shows 9 ps at tt). The detector fires correctly, so the precharge devices keep their size.
+The comparator bench (benches/comparator.py) runs stage 1 with the extracted core, its D1 decode loaded by four P2 legs of the edge select, and V1 forced through 10 kOhm at the converter's CMP1, RST1 and SELP2 timing. A staircase of V1 in 3 mV steps gives each threshold as the midpoint of the two steps where the comparator's output changes, and a second run repeats those two steps, each after a cycle on the other side, for the time from CMP1 to the last edge of the selects.
+
+| corner | L, M and H from VREFL, VREF and VREFH | smallest gap between thresholds | CMP1 to settled selects, worst |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | -1.6, -1.5 and -1.7 mV | 36.0 mV | 1.98 ns |
+| ss, 1.62 V, -40 C | -1.6, -0.9 and -0.4 mV | 33.0 mV | 4.40 ns |
+| ff, 1.98 V, 125 C | -1.7, -2.0 and -2.9 mV | 39.0 mV | 1.50 ns |
+
+The rows hold each offset within 8 mV, each gap above 20 mV and the selects settled within 5.1 ns, 1 ns before OCLK. On the first drawing the same bench read H 41.0 mV below VREFH at tt (a gap of -18.0 mV) and 60.3 mV below at ff, and at ss the comparators were still undecided when CMP1 fell. The schematic core reads -1.6, -0.8 and -0.4 mV and 1.55 ns at ss (runs of 2026-12-22), so the drawn comparators still take about 2.8 times the schematic's time there. LP and LN carry 9 fF of wiring that the schematic does not have.
 
 ## Open
 
 - X and Y carry about 6 and 11 fF of wiring, above the 3 fF aimed for. Most of it is the metal 1 riser that joins the drains above and below across both rows, and the gate poly and contact strips of the devices. Wider gaps between columns raised X to 6.9 fF, so coupling to the neighbouring stubs is not the main part. A flop with shared diffusions would need devices drawn without the kit's generators.
-- V1 carries 59 fF of wiring, about a quarter of C1, which lowers the unit step.
-- Separate guard rings per finger outside the detector make the pump and comparator rows large.
+- V1 carries 46 fF of wiring, about a fifth of C1, which lowers the unit step.
+- Separate guard rings per finger in the pump make its rows large.
+- On the extracted core the residual gain bench (benches/gain.sp, one sample without mismatch, run of 2026-12-22) reads an error of +8.7% at tt, against +0.25% on the schematic, and the offset c 0.75 unit. The comparators still decide on V1 in that bench, and their kickback moved the figure with the comparators' drawing (+4.5% with an earlier one), which is not traced.
 - Wire resistance is not extracted, and antenna rules are not run.
