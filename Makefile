@@ -40,11 +40,18 @@ test: netlist rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# The configurations run side by side, each into its own log, which is printed once all have
+# ended: the stage 1 core's benches would otherwise wait for the converter's, about 100 minutes.
 signoff: netlist rtl $(LAYOUT_GDS)
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/signoff_logs; configs=; pids=; status=0; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
-	done; $(MAKE) --no-print-directory pending; exit $$status
+	    signoff run $$config > $(BUILD)/signoff_logs/$$(basename $$config .toml).log 2>&1 & \
+	    configs="$$configs $$config"; pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$configs; do cat $(BUILD)/signoff_logs/$$(basename $$config .toml).log; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
