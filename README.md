@@ -76,8 +76,8 @@ The output path is co-simulated and draws no current in these figures. With the 
 | REF | input | start edge and conversion clock, 41 MHz, rising edge, duty cycle near 50% |
 | FB | input | stop edge, rising, 0 to 16 tap delays after REF |
 | CLK4 | input | sequencing clock, 164 MHz, rising edges within 0.5 ns of REF's |
-| ENABLE | input | high converts; low powers down, holds VALID low and DOUT at zero |
-| IBIAS | input | 10 uA sourced into the pin |
+| ENABLE | input | high converts; low powers down, holds VALID low and DOUT at zero, and is the only reset of the sequencer's wake count and of the output path, so it must stay low until VDD is within 1.62 to 1.98 V |
+| IBIAS | input | 10 uA sourced into the pin; clamped to VSS while ENABLE is low, so a source left on flows to VSS and is not counted in the power-down current |
 | DOUT[5:0] | output | two's complement code in coarse LSB, one per REF period |
 | VALID | output | high once the loops and the pipeline have refilled after ENABLE |
 
