@@ -278,11 +278,13 @@ set driver_exits {
 }
 
 # COMPARATOR COLUMNS
-# Each comparator is one block, mirror-symmetric about its centre except for the input
-# pair, which sits in ABBA order in the middle. The cross-coupled pair, its precharge
-# devices and the output inverters follow on either side, and the SR latch closes each
-# end, so LP and LN, XP and XN, SP and SN see the same wiring. The StrongARM nodes have
-# fixed channel tracks between the latch outputs, which hold still while the pair decides.
+# Each comparator is one block, mirror-symmetric about its centre: the input pair side by
+# side in the middle between its gate-charge dummies, then on either side the cross-coupled
+# pair, its precharge devices and the output inverters, and the SR latch at each end, so
+# LP and LN, XP and XN, SP and SN see the same wiring. The pair is not in ABBA order, whose
+# outer units would put a column more of wire on XP than on XN. The StrongARM nodes have
+# fixed channel tracks between the latch outputs, which hold still while the pair decides,
+# and CMP1's riser sits on the centre line, clear of the V1 track.
 set comparator_columns {
     {XNORB.XM2 XNORB.XM4} {XNORB.XM1 XNORB.XM3} {XIP.XM1 XIP.XM2} {XM8 -} {XM6 XM4} {XM10/r XM1/r}
     {- XM24} {- XM2} {- XM2/r} {- XM3} {- XM3/r} {- XM25}

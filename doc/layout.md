@@ -75,12 +75,12 @@ The StrongARM nodes have fixed channel tracks. LP and LN lie on neighbouring tra
 
 Wiring of the comparators' nodes in the extracted netlist (capacitance to every other net; the inner nodes of the three comparators agree within 0.05 fF):
 
-| node | wiring | before this drawing (L, M, H) |
-|---|---|---|
-| LP, LN | 9.0 fF, 9.0 fF | 25.6 to 38.9 fF, 25.8 to 46.4 fF |
-| XP, XN | 5.2 fF, 5.1 fF | 18.7 to 22.4 fF, 20.0 to 22.2 fF |
-| SP, SN | 3.4 fF, 3.1 fF | 17.4 to 28.3 fF, 17.9 to 27.2 fF |
-| outputs (L, M, H and their complements) | 10.0 to 11.3 fF | 19.2 to 29.8 fF |
+| node | wiring |
+|---|---|
+| LP, LN | 9.0 fF, 9.0 fF |
+| XP, XN | 5.2 fF, 5.1 fF |
+| SP, SN | 3.4 fF, 3.1 fF |
+| outputs (L, M, H and their complements) | 10.0 to 11.3 fF |
 
 V1 carries 1.05 fF to CMP1, 0.35 fF from each comparator, as much as each reference carries. Most of it lies in the gate-charge dummies, whose drain and source are CMP1 beside a gate on the input.
 
@@ -115,7 +115,7 @@ The droop bench (benches/droop_core.sp) runs two copies of the extracted core wi
 | ss, 1.62 V, -40 C | 20.2 mV | 0.43 mV | 19.8 mV | 0.027 mV | 0.14% |
 | ff, 1.98 V, 125 C | 17.8 mV | 3.05 mV | 14.7 mV | 0.023 mV | 0.16% |
 
-On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21). The drawn zero-pair step was 0.67, 0.84 and 1.59 mV before the comparators were redrawn. The detector is unchanged, but B lost 0.35 fF of wiring (2.4 against 2.7 fF), so A and B now differ by 0.08 fF.
+On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21).
 
 The comparator bench (benches/comparator.py) runs stage 1 with the extracted core, its D1 decode loaded by four P2 legs of the edge select, and V1 forced through 10 kOhm at the converter's CMP1, RST1 and SELP2 timing. A staircase of V1 in 3 mV steps gives each threshold as the midpoint of the two steps where the comparator's output changes, and a second run repeats those two steps, each after a cycle on the other side, for the time from CMP1 to the last edge of the selects.
 
@@ -125,7 +125,7 @@ The comparator bench (benches/comparator.py) runs stage 1 with the extracted cor
 | ss, 1.62 V, -40 C | -1.6, -0.9 and -0.4 mV | 33.0 mV | 4.40 ns |
 | ff, 1.98 V, 125 C | -1.7, -2.0 and -2.9 mV | 39.0 mV | 1.50 ns |
 
-The rows hold each offset within 8 mV, each gap above 20 mV and the selects settled within 5.1 ns, 1 ns before OCLK. On the first drawing the same bench read H 41.0 mV below VREFH at tt (a gap of -18.0 mV) and 60.3 mV below at ff, and at ss the comparators were still undecided when CMP1 fell. The schematic core reads -1.6, -0.8 and -0.4 mV and 1.55 ns at ss (runs of 2026-12-22), so the drawn comparators still take about 2.8 times the schematic's time there. LP and LN carry 9 fF of wiring that the schematic does not have.
+The rows hold each offset within 8 mV, each gap above 20 mV and the selects settled within 5.1 ns, 1 ns before OCLK. The schematic core reads -1.6, -0.8 and -0.4 mV and 1.55 ns at ss (runs of 2026-12-22), so the drawn comparators still take about 2.8 times the schematic's time there. LP and LN carry 9 fF of wiring that the schematic does not have.
 
 ## Open
 
