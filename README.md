@@ -130,7 +130,9 @@ The whole converter has 2,043 transistors (scripts/device_count.py). A converter
 
 The CI run of commit d227c83 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21) took 71 minutes and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml. The simulators' CPU, sampled every 30 s, came to about 375 core-minutes, of which about 15 belong to two single-core runs outside CI (the crossed corners and the late-flop bench) that shared the machine in the first 12 minutes. Up to 15 simulators ran at once and at least 3.3 GB stayed free. The fifth transfer interval at tt started last and ran alone for the last 13 minutes or so.
 
-The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the part of its output on record shows SIGNOFF PASS for the stage 1 core but not which item of signoff/lasmir.toml failed. The local CI run of commit e67cb2e (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21 14:48 to 16:35) took 6,369 s, 106 minutes, and ended with exit status 2 on the power bench's time-out at tt and the model fault's verdict, both mended or listed since (see Results); the power bench's time-out fits the project CI's failure on 326ae4e, which ran the same scheduling. The machine's busy CPU over the run (/proc/stat) came to 761 core-minutes of 861, with up to 18 simulators at once and at least 1.8 GB free. The converter benches' second round of intervals (11.25 and 14.5 tap delays at each corner) started after 62 minutes and ended the run. The change since that run gives the power benches 120 minutes: run alone on this machine afterwards, the power bench at tt took 1,377 s of one core and read 1.426 mW (benches/block_current.py power, 2026-12-21, schematic), so beside the converter benches it needs more than the default 30 minutes. The whole CI of the final commit was not run again in this session.
+The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the part of its output on record shows SIGNOFF PASS for the stage 1 core but not which item of signoff/lasmir.toml failed. The local CI run of commit e67cb2e (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-21 14:48 to 16:35) took 6,369 s, 106 minutes, and ended with exit status 2 on the power bench's time-out at tt and the model fault's verdict, both mended or listed since (see Results); the power bench's time-out fits the project CI's failure on 326ae4e, which ran the same scheduling. The machine's busy CPU over the run (/proc/stat) came to 761 core-minutes of 861, with up to 18 simulators at once and at least 1.8 GB free. The converter benches' second round of intervals (11.25 and 14.5 tap delays at each corner) started after 62 minutes and ended the run. The change since that run gives the power benches 120 minutes: run alone on this machine afterwards, the power bench at tt took 1,377 s of one core and read 1.426 mW (benches/block_current.py power, 2026-12-21, schematic), so beside the converter benches it needs more than the default 30 minutes.
+
+The local CI run of commit 5ed2b04 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-22 04:07 to 05:00) took 3,208 s, 53 minutes, and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml, the two side by side. The machine's busy CPU over the run (/proc/stat, sampled every 30 s) came to 385 core-minutes, with up to 18 simulators at once and at least 1.9 GB free. Every figure of signoff/lasmir.toml equalled that of the local CI run of e67cb2e, and the active power read 1.426 mW.
 
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
@@ -148,7 +150,7 @@ The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the par
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic. Its comparators meet the project's rows extracted: every threshold lies within 2.9 mV of its reference, and the D1 selects settle at most 4.40 ns after CMP1, at ss (benches/comparator.py).
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of e67cb2e (`make datasheet`); it lacks the active power, which that run did not give. The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of 5ed2b04 (`make datasheet`). The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
 Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, 1.512 mW with the output path on the kit's cells and 1.506 mW with the extracted stage 1 core, both above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
