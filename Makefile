@@ -41,7 +41,7 @@ test: netlist rtl
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each into its own log, which is printed once all have
-# ended: the stage 1 core's benches would otherwise wait for the converter's, about 100 minutes.
+# ended: the stage 1 core's benches would otherwise wait for the whole of the converter's run.
 signoff: netlist rtl $(LAYOUT_GDS)
 	@mkdir -p $(BUILD)/signoff_logs; configs=; pids=; status=0; \
 	for config in signoff/*.toml; do \
