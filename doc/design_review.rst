@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Rows 16 to 25 come from the review of the plan's second version, which added range to stage 1, and row 26 from the drawn stage 1 core. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two more cases, and building the first circuit added one. Rows 16 to 25 come from the review of the plan's second version, which added range to stage 1, and rows 26 and 27 from the drawn stage 1 core. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -141,4 +141,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Drawn comparators resolved late and H tripped below M.
      - serious
      - Each comparator is one compact, mirror-symmetric block.
-     - benches/comparator.py, extracted, 2026-12-22: offsets within 2.9 mV, gaps 33 to 39 mV, selects settled at most 4.4 ns after CMP1.
+     - benches/comparator.py, extracted, 2026-12-22: offsets within 2.9 mV, gaps 33 to 39 mV, selects settled at most 4.5 ns after CMP1.
+   * - 27
+     - Redrawn comparators raised the drawn core's residual gain error at tt to +8.7%.
+     - serious
+     - VSS shields keep outputs off V1 and latch nodes; inputs drop on metal 4.
+     - benches/gain_core.py, extracted, 2026-12-22: tt +4.5%, ss -1.9%, ff +12.0% (miss).

@@ -52,14 +52,27 @@ def kit_header(corner, vdd, temp):
     return "\n".join(lines)
 
 
-def cell_includes():
-    """The leaf cells: signoff's netlist where signoff runs us, else the project's netlists."""
+def defined_cells(path):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DeckError(f"missing cell netlist {path}")
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"))}
+
+
+def cell_includes(rest=False):
+    """The leaf cells: signoff's netlist where signoff runs us, else the project's netlists. With
+    rest, a deck that needs more cells than signoff gives (the drawn core's configuration gives
+    only the core) takes the project's netlists of the cells that signoff's netlist lacks."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
+    if given and not rest:
         return f".include {given}"
     netlists = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not netlists:
         raise DeckError("no cell netlists in build/xschem; run make netlist")
+    if given:
+        drawn = defined_cells(given)
+        netlists = [path for path in netlists if path.stem.lower() not in drawn] + [pathlib.Path(given)]
     return "\n".join(f".include {path}" for path in netlists)
 
 
@@ -210,9 +223,10 @@ class SharedRun:
         return (pathlib.Path(folder) / "run.log").read_text(errors="replace")
 
 
-def plain_deck(path, corner, vdd, temp):
-    """A plain bench deck made runnable: models and cells in front, project includes read in."""
+def plain_deck(path, corner, vdd, temp, rest=False):
+    """A plain bench deck made runnable: models and cells in front, project includes read in;
+    rest as for cell_includes."""
     path = pathlib.Path(path).resolve()
     body = inline(path).split("\n")
     body = [line for line in body[1:] if not re.match(r"(?i)\.inc\w*\s+\S*build/xschem/", line)]
-    return "\n".join([f"* {path.stem} at {corner}, {vdd} V, {temp} C", header(corner, vdd, temp), cell_includes(), *body])
+    return "\n".join([f"* {path.stem} at {corner}, {vdd} V, {temp} C", header(corner, vdd, temp), cell_includes(rest), *body])

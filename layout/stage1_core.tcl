@@ -261,8 +261,9 @@ set driver_columns {
 
 # Exits: {NET ZONE edge SIDE TRACK} continues a track to the block's side on a fixed
 # track, so abutting blocks join; {NET ZONE via GAP} puts a metal 3 landing on the
-# net's track in that gap; {NET ZONE track TRACK} fixes the net's track in the zone, and
-# {NET - riser GAP} its riser.
+# net's track in that gap; {NET ZONE track TRACK} fixes the net's track in the zone,
+# {NET - riser GAP} its riser, and {VSS ZONE shield {TRACK ...} {GAP GAP}} lays shields of
+# the rail's net on those tracks between two gaps, tied to the rail by a riser in each.
 set flop_exits {
     {XPFD.Y1 channel edge right 0} {XPFD.R channel edge right 1} {RST1 channel edge right 2}
     {A channel via 1} {XPFD.Q1 top via 6}
@@ -282,9 +283,12 @@ set driver_exits {
 # side in the middle between its gate-charge dummies, then on either side the cross-coupled
 # pair, its precharge devices and the output inverters, and the SR latch at each end, so
 # LP and LN, XP and XN, SP and SN see the same wiring. The pair is not in ABBA order, whose
-# outer units would put a column more of wire on XP than on XN. The StrongARM nodes have
-# fixed channel tracks between the latch outputs, which hold still while the pair decides,
-# and CMP1's riser sits on the centre line, clear of the V1 track.
+# outer units would put a column more of wire on XP than on XN. The channel's fixed tracks
+# run from the input pair up: V1 and the reference on one track, a VSS shield, LP and LN, a
+# second VSS shield, the outputs M and MB, and CMP1. The outputs hold a decision all cycle,
+# so the lower shield keeps their charge off V1, and the upper one keeps their edges off
+# the latch nodes while these still resolve. CMP1's riser sits on the centre line, clear of
+# the V1 gates.
 set comparator_columns {
     {XNORB.XM2 XNORB.XM4} {XNORB.XM1 XNORB.XM3} {XIP.XM1 XIP.XM2} {XM8 -} {XM6 XM4} {XM10/r XM1/r}
     {- XM24} {- XM2} {- XM2/r} {- XM3} {- XM3/r} {- XM25}
@@ -292,8 +296,9 @@ set comparator_columns {
 }
 set comparator_exits {
     {V1 channel via 7} {VREF channel via 9} {CMP1 channel via 6} {MB top via 1} {M top via 15}
-    {V1 channel track 0} {VREF channel track 1} {M channel track 2} {XCMPM.LP channel track 3}
-    {XCMPM.LN channel track 4} {MB channel track 5} {CMP1 channel track 6}
+    {V1 channel track 0} {VREF channel track 0} {VSS channel shield {1 4} {2 14}} {XCMPM.LP channel track 2}
+    {XCMPM.LN channel track 3} {M channel track 5} {MB channel track 6}
+    {CMP1 channel track 7}
     {MB - riser 0} {XCMPM.SP - riser 1} {XCMPM.LP - riser 3} {XCMPM.XP - riser 5}
     {CMP1 - riser 8} {XCMPM.XN - riser 11} {XCMPM.LN - riser 13} {XCMPM.SN - riser 15} {M - riser 16}
 }
@@ -416,10 +421,24 @@ proc plan_block {prefix columns exits} {
     }
     set via_gaps {}
     set riser_gaps {}
+    set shields {}
+    set used {}
     foreach exit $exits {
         lassign $exit net zone kind value
         if {$kind eq "riser"} {
             dict set riser_gaps $net $value
+            continue
+        }
+        if {$kind eq "shield"} {
+            if {$net ni {VDD VSS}} {error "shield of $net in $prefix is not a rail's net"}
+            set shield_gaps [lindex $exit 4]
+            foreach gap $shield_gaps {
+                if {$gap in $used} {error "shield gap $gap in $prefix is taken"}
+                lappend used $gap
+            }
+            foreach track $value {
+                lappend shields [list $net $zone $track [lindex $gaps [lindex $shield_gaps 0]] [lindex $gaps [lindex $shield_gaps 1]]]
+            }
             continue
         }
         dict lappend net_zones $net $zone
@@ -432,7 +451,6 @@ proc plan_block {prefix columns exits} {
     # Risers: one per net that uses more than one zone or reaches a rail from the channel,
     # in the free gap nearest the middle of its terminals.
     set risers {}
-    set used {}
     dict for {net zones} $net_zones {
         set zones [lsort -unique $zones]
         if {$net eq "VDD" || $net eq "VSS"} {lappend zones rail}
@@ -487,6 +505,10 @@ proc plan_block {prefix columns exits} {
     set tracks {}
     set occupied {}
     set pending {}
+    foreach shield $shields {
+        lassign $shield net zone track low high
+        dict lappend occupied [list $zone $track] [list $low $high]
+    }
     dict for {key xs} $spans {
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]
@@ -495,6 +517,12 @@ proc plan_block {prefix columns exits} {
         if {$high - $low < 0.01 && !$risen} continue
         if {[dict exists $fixed $key]} {
             set track [dict get $fixed $key]
+            foreach shield $shields {
+                lassign $shield - zone shield_track shield_low shield_high
+                if {$zone eq [lindex $key 1] && $track == $shield_track && $low < $shield_high + 0.8 && $high > $shield_low - 0.8} {
+                    error "track of [lindex $key 0] in $prefix crosses the shield"
+                }
+            }
             dict lappend occupied [list [lindex $key 1] $track] [list $low $high]
             dict set tracks $key [list $track $low $high]
         } else {
@@ -521,8 +549,12 @@ proc plan_block {prefix columns exits} {
         set zone [lindex $key 1]
         dict set track_count $zone [expr {max([dict get $track_count $zone], [lindex $track 0] + 1)}]
     }
+    foreach shield $shields {
+        lassign $shield net zone track
+        dict set track_count $zone [expr {max([dict get $track_count $zone], $track + 1)}]
+    }
     return [dict create names $names units $units column_x $column_x gaps $gaps width $block_width \
-        terminals $terminals risers $risers tracks $tracks exits $exits \
+        terminals $terminals risers $risers tracks $tracks exits $exits shields $shields \
         rows $row_heights counts $track_count]
 }
 
@@ -692,6 +724,18 @@ proc draw_block {name plan geometry} {
         if {$low > 0.0} {set low [expr {$low - 0.16}]}
         if {$high < $width} {set high [expr {$high + 0.16}]}
         rect m2 $low [expr {$ty - 0.16}] $high [expr {$ty + 0.16}]
+    }
+    # Shields, tied to their rail at both ends
+    foreach shield [dict get $plan shields] {
+        lassign $shield net zone track low high
+        set ty [track_y $geometry $zone $track]
+        set rail_y [expr {$net eq "VDD" ? $height - $rail_height / 2.0 : $rail_height / 2.0}]
+        rect m2 [expr {$low - 0.16}] [expr {$ty - 0.16}] [expr {$high + 0.16}] [expr {$ty + 0.16}]
+        foreach x [list $low $high] {
+            set x [grid $x]
+            via1_pad $x $ty
+            rect m1 [expr {$x - 0.13}] [expr {min($ty, $rail_y) - 0.16}] [expr {$x + 0.13}] [expr {max($ty, $rail_y) + 0.16}]
+        }
     }
     set landings {}
     foreach exit [dict get $plan exits] {
@@ -875,7 +919,17 @@ foreach landing $comparator_landings {
         set pin_y [expr {$outline_top - $pin_margin}]
         set direction up
     }
-    lead $x $y $pin_y
+    if {$net in {V1 VREF}} {
+        # The inputs cross the NMOS row over the pair's tail, drain and CMP1 straps, so they
+        # drop on metal 4, which carries about half the coupling of metal 3 there.
+        rect m4 [expr {$x - 0.2}] [expr {$pin_y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        foreach end [list $y $pin_y] {
+            rect m3 [expr {$x - 0.25}] [expr {$end - 0.25}] [expr {$x + 0.25}] [expr {$end + 0.25}]
+            rect via3 [expr {$x - 0.16}] [expr {$end - 0.16}] [expr {$x + 0.16}] [expr {$end + 0.16}]
+        }
+    } else {
+        lead $x $y $pin_y
+    }
     rect via2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
     pin $net $x $pin_y $direction
 }

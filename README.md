@@ -34,15 +34,16 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | active power, transistors only | 1.428 mW | | | 1.5 mW | schematic | CI run |
 | power-down current | 0.015 uA | 0.019 uA | 1.12 uA | 10 uA | schematic | CI run |
 | integrator droop per cycle | 0.081% | 0.065% | 0.163% | 5% of the unit | schematic | CI run |
-| integrator droop per cycle, core alone | 0.124% | 0.139% | 0.156% | 5% of the unit | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
-| stage 1 comparators, largest offset from the reference (project row comparator_offset) | 1.67 mV | 1.56 mV | 2.93 mV | 8 mV | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
+| integrator droop per cycle, core alone | 0.119% | 0.105% | 0.150% | 5% of the unit | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
+| stage 1 comparators, largest offset from the reference (project row comparator_offset) | 1.66 mV | 1.56 mV | 2.92 mV | 8 mV | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
 | smallest gap between the thresholds of L, M and H (comparator_order) | 36.0 mV | 33.0 mV | 39.0 mV | at least 20 mV | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
-| CMP1 to settled D1 selects (select_settle) | 1.98 ns | 4.40 ns | 1.50 ns | 5.1 ns | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
+| CMP1 to settled D1 selects (select_settle) | 1.96 ns | 4.47 ns | 1.44 ns | 5.1 ns | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
 | stage 1 leak with the pump firing (project row pump_leak) | +0.050% | -0.080% | -0.172% | within 1% | schematic | CI run |
 | follower phase margin | 74.5 deg | 86.3 deg | 73.8 deg | 60 deg | schematic | CI run |
 | integrator phase margin | 83.7 deg | 93.0 deg | 83.3 deg | 60 deg | schematic | CI run |
 | wake-up, ENABLE to first valid code | 619.6 ns | 620.0 ns | 619.4 ns | 1000 ns | schematic | CI run |
 | residual gain match, without mismatch | +0.25% | no figure (bench miss) | +0.34% | 5% over 16 samples | schematic | make gain, 2026-12-21, commit 140e0b5 |
+| residual gain match, without mismatch, drawn core (residual_gain of the drawn core) | +4.52% | -1.86% | +12.00% (miss) | 5% | extracted | signoff/lasmir_stage1.toml, run of 2026-12-22 |
 | in-band time error, worse of 8.0 and 8.48 tap delays (inband_error) | 0.35 ps | 0.61 ps (miss) | 0.41 ps | 0.5 ps rms | model, schematic block runs | local CI run of e67cb2e |
 | in-band time error at 8.48 tap delays | 0.14 ps | 0.17 ps | 0.14 ps | stretch 0.2 ps rms | model | local CI run of e67cb2e |
 | model's mean codes against the transistors' (model_agreement) | 0.25 LSB (miss) | 0.25 LSB (miss) | 0.21 LSB (miss) | 0.15 LSB | model against schematic | local CI run of e67cb2e |
@@ -51,7 +52,7 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of e67cb2e |
 | output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of e67cb2e |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI runs of 90ad627 and e67cb2e), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain bench is out of CI (see Simulation settings and cost). The extracted core alone, in signoff/lasmir_stage1.toml, has an area of 24,560 um2 and 1,040 fF of wiring, and its zero pair steps V1 by 2.08, 0.43 and 3.05 mV at tt, ss and ff (run of 2026-12-22).
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI runs of 90ad627 and e67cb2e), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain row's 16 mismatch samples on the schematic core are out of CI (see Simulation settings and cost). On the drawn and extracted core, one sample without mismatch, the residual gain error reads +4.52%, -1.86% and +12.00% at tt, ss and ff (signoff/lasmir_stage1.toml, run of 2026-12-22), so the row fails on the extracted core at ff; the schematic core reads +0.25% and +0.34% at tt and ff. The extracted core alone has an area of 24,635 um2 and 1,057 fF of wiring, and its zero pair steps V1 by 3.16, 0.43 and 3.11 mV at tt, ss and ff (same run).
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 
@@ -66,7 +67,7 @@ The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap dela
 | stage 2 | 198.6 | 0.34 |
 | total | 793.3 (1.428 mW) | 1.12 |
 
-The output path is co-simulated and draws no current in these figures. With the extracted stage 1 core in place of its schematic, the power bench reads 836.5 uA, 1.506 mW at tt, above the specification's 1.5 mW: stage 1 draws 178.1 uA against 141.0 uA with the schematic core, whose inner nets carry no wiring (benches/block_current.py power, run of 2026-12-22, extracted core). With its synthesized netlist on the kit's cells (`make power-cells`, runs of 2026-12-21, schematic) it draws 39.8 uA converting at tt, the sequencer 6.5 uA more for OCLK's load, and the macro 840.1 uA (1.512 mW), above the specification's 1.5 mW. Powered down at ff it draws 0.23 uA of 1.35 uA.
+The output path is co-simulated and draws no current in these figures. With the extracted stage 1 core in place of its schematic, the power bench reads 835.4 uA, 1.504 mW at tt, above the specification's 1.5 mW: stage 1 draws 177.5 uA against 141.0 uA with the schematic core, whose inner nets carry no wiring (benches/block_current.py power, run of 2026-12-22, extracted core). With its synthesized netlist on the kit's cells (`make power-cells`, runs of 2026-12-21, schematic) it draws 39.8 uA converting at tt, the sequencer 6.5 uA more for OCLK's load, and the macro 840.1 uA (1.512 mW), above the specification's 1.5 mW. Powered down at ff it draws 0.23 uA of 1.35 uA.
 
 ## Pins
 
@@ -138,7 +139,7 @@ The local CI run of commit 5ed2b04 (`.ci/run` on a fresh clone beside a copy of 
 |---|---|---|
 | transfer | 3 corners x 5 intervals x 30 cycles at reltol 1e-3, and a tap-delay run each | 285 |
 | wakeup | 3 corners x 51 cycles at reltol 3e-3 | 60 |
-| gain | not in CI (9 minutes a sample at reltol 1e-4) | 50 |
+| gain | the 16 mismatch samples not in CI (9 minutes a sample at reltol 1e-4); the drawn core's configuration runs one sample without mismatch at each corner, 7 to 13 minutes of one core each | 50 |
 | power, power-down | 10 cycles at tt, 8 cycles at each corner | 15 |
 | droop, leak, stability | short decks at each corner | 20 |
 | model_fft | 3 corners x 7 block decks (the stage 1 deck at reltol 1e-4 about 9 minutes) and 2 model runs of 65,736 cycles | not in the plan's table |
@@ -148,11 +149,11 @@ The local CI run of commit 5ed2b04 (`.ci/run` on a fresh clone beside a copy of 
 | logic, flow | Icarus about a minute; the stock flow about 4 minutes on 2 cores | not in the plan's table |
 ## Status
 
-The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic. Its comparators meet the project's rows extracted: every threshold lies within 2.9 mV of its reference, and the D1 selects settle at most 4.40 ns after CMP1, at ss (benches/comparator.py).
+The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic. Its comparators meet the project's rows extracted: every threshold lies within 2.9 mV of its reference, and the D1 selects settle at most 4.47 ns after CMP1, at ss (benches/comparator.py). Its residual gain error, one sample without mismatch, reads +4.52% at tt, -1.86% at ss and +12.00% at ff (benches/gain_core.py, run of 2026-12-22): the row fails on the extracted core at ff.
 
 The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of 5ed2b04 (`make datasheet`). The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
-Not met, and on the pending list: the residual gain row, whose converged bench costs about 9 minutes of one core a sample and is left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, 1.512 mW with the output path on the kit's cells and 1.506 mW with the extracted stage 1 core, both above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
+Not met, and on the pending list: the residual gain row, which fails on the extracted core at ff (+12.00% against 5%, one sample without mismatch in signoff/lasmir_stage1.toml) and whose 16 mismatch samples on the schematic, at about 9 minutes of one core each, are left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, 1.512 mW with the output path on the kit's cells and 1.504 mW with the extracted stage 1 core, both above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
 Four planted faults are in CI: pump 1 dumping into VREF, which pump_leak catches (with it the row read -1.93%, -1.79% and -4.06% at tt, ss and ff in the CI run of d227c83, and the same in a run of the faults alone on 2026-12-21), a C1 unit left as a dummy in the layout script, which LVS catches, the output path's LAG set to 1, which the logic bench catches with 1,704 failures, and pump 2 biased from the OTA's line (tests/faults/pump2_ota_bias.patch), which puts the model's in-band error at 0.58, 1.11 and 2.26 ps at tt, ss and ff (signoff's faults check alone, 2026-12-21, schematic block runs) against 0.35, 0.61 and 0.41 ps without it; the last is not counted as caught while the row fails at ss (pending list).
 

@@ -150,13 +150,16 @@ Tap delay, the transfer at ss, 1.62 V, -40 C and the wake-up at ff, before and a
 - The droop bench of the extracted core read 0.09% at tt on a unit step of 43.6 mV, three times the schematic's. Cause: the bench took the whole one-tap step as the unit, and the extracted detector adds an offset of about 0.8 unit (a zero pair steps V1 by 10.8 to 11.5 mV) that the schematic does not have (0.6 mV). Fix: the bench runs a second core on a zero pair and takes the difference, and a unit of zero or less fails the row.
 - At ss the extracted detector misfires: a zero pair steps V1 by 153 mV. Flop B's Y falls 0.8 ns after flop A's and its Q rises only as the reset arrives, so DN never fires. Each flop's X node is precharged through two 0.84 um hvt PMOS in series once RST1 falls, and with 12 to 13 fF of wiring it is still charging when the edges come 1 ns later. Mirroring the detector's halves in the rows did not help (offset 11.5 to 10.8 mV at tt). With the smaller pump switches the same layout stepped V1 by 201 mV on a zero pair at ss. Fix: the detector is drawn by hand as blocks of device columns with local metal 1 and 2, one flop drawn once and placed mirrored for B. X and Y fell to about 6 and 11 fF, and the zero pair at ss to 25.7 mV. The precharge devices keep their size: X reaches 1.14 V in both flops when the pair arrives.
 - The hand-drawn detector still stepped V1 by 25 mV on a zero pair at tt and ss. Cause: DN and DNB ran 25 to 28 fF of wire to the switch gates below the tall resistor row, against about 12 fF for UP and UPB. Removing only those four wires' capacitance from the extracted deck brought the step to -0.4 mV at tt. Fix: the four pump switches have rows of their own under the detector, with the drivers right above them. The zero pair now steps V1 by 0.67, 0.84 and 1.59 mV at tt, ss and ff, and the droop row is met at all three (0.11, 0.12 and 0.14%, signoff/lasmir_stage1.toml run of 2026-12-21, extracted).
-- The extracted core is not yet fit for the converter benches. The gain bench (benches/gain.sp at reltol 1e-3, 2026-12-21) reads the offset c as 0.73, 0.25 and 0.69 unit at tt, ss and ff on the extracted core against 0.05, -0.19 and 0.06 on the schematic, and the unit falls from 20.1 to 15.9 mV at tt. The schematic's detector and pump carry no wiring, so its zero pair steps V1 by -3.05 mV at tt where the drawn one steps it by +0.67 mV, and V1's 59 fF of wiring lowers the unit. The gain bench's c lay 0.42 to 0.52 unit below the transfer bench's on the earlier circuit, so the extracted core would put c near 1.1 at tt and ff, above the plan's 0.7. Not fixed: path B's P0 delay has to be set on the extracted core, and the converter benches keep the schematic core until then. With the comparators redrawn, V1 carries 46 fF, and the gain bench at reltol 1e-4 reads c as 0.75 unit and a residual gain error of +8.7% at tt, against +0.25% on the schematic (run of 2026-12-22, one sample without mismatch).
+- The extracted core is not yet fit for the converter benches. The gain bench (benches/gain.sp at reltol 1e-3, 2026-12-21) reads the offset c as 0.73, 0.25 and 0.69 unit at tt, ss and ff on the extracted core against 0.05, -0.19 and 0.06 on the schematic, and the unit falls from 20.1 to 15.9 mV at tt. The schematic's detector and pump carry no wiring, so its zero pair steps V1 by -3.05 mV at tt where the drawn one steps it by +0.67 mV, and V1's 59 fF of wiring lowers the unit. The gain bench's c lay 0.42 to 0.52 unit below the transfer bench's on the earlier circuit, so the extracted core would put c near 1.1 at tt and ff, above the plan's 0.7. Not fixed: path B's P0 delay has to be set on the extracted core, and the converter benches keep the schematic core until then. With the comparators redrawn, V1 carries 46 fF, and the gain bench at reltol 1e-4 reads c as 0.75 unit and a residual gain error of +8.7% at tt, against +0.25% on the schematic (run of 2026-12-22, one sample without mismatch); the notes below trace and mend that rise.
 - The core's droop bench fed both slices, the one-tap slice and the zero-pair slice, from one pump mirror and one follower mirror, so each pump and follower ran on half its current and the schematic core read a unit of 10.1 mV at ff against 18.8 mV. Fix: each slice has its own mirror devices (ff, 1.98 V, 125 C: droop 0.14% of 18.8 mV, schematic). The extracted figures above came from the halved bench. The stage 1 benches now share one include for supplies, drivers and references.
 - While checking the droop measure, signoff judged a droop row met with -2.87% at ss (a negative unit), although its help says a lone maximum met only by a negative value fails. The bench now fails such a unit itself.
 - The first drawn comparators resolved late and H tripped below M, so D1 = 1 never occurred at tt and ff, and at ss the output path captured another D1 than the P2 pair removed. With V1 through 10 kOhm, H tripped 41.0 mV below VREFH at tt, the selects settled 4.27 ns after CMP1 at tt, and at ss the comparators were still undecided when CMP1 fell, 1.4 mV from their thresholds (benches/comparator.py, runs of 2026-12-22, extracted). Cause: the comparators stood in two shared rows of guard-ringed single fingers, and their inner nets ran on row-long metal 3 tracks. LN and LP carried 25.6 to 46.4 fF of wiring, unequally, SN and SP 17.4 to 28.3 fF, and H's LN and LP ran beside M's SN and SP at 5.5 fF each. Fix: each comparator is one mirror-symmetric block of device columns drawn the detector's way, with no net beside another comparator's (doc/layout.md, Comparators). LN and LP now carry 9.2 fF each, and SP and SN 3.4 and 3.2 fF.
 - The first compact comparators still tripped 4.5 to 7.4 mV below their references at tt. Cause: V1 carried 2.04 fF to CMP1, so CMP1's rising edge lifted V1 on C1 while the comparators decided. Most of it came from CMP1's riser, which the block's router had put between two units of the input pair, across V1's channel track. Removing the V1 to CMP1 capacitance from the extracted deck moved all three thresholds up by 6.0 mV at tt. Fix: CMP1's riser sits on the block's centre line between the V1 and reference gates, and CMP1's channel track lies at the far side of the channel. V1 now carries 1.05 fF to CMP1, 0.35 fF from each comparator, as much as each reference carries, and the offsets lie within 1.7, 1.6 and 2.9 mV at tt, ss and ff (benches/comparator.py, runs of 2026-12-22, extracted).
 - With CMP1's track moved between LP and LN, which took away the 2.3 fF between them, the comparators resolved slower, not faster: at ss M took 5.39 ns on the step below its threshold, and H kept its last decision there. CMP1's track went back to the channel's far side.
 - The comparator bench placed its settle levels 1.5 mV from the midpoint of the two sweep steps around a threshold, which can lie on the wrong side of the true threshold, and then counted a correct decision as a wrong select. Fix: the settle levels are the two sweep steps themselves, with the select that the sweep saw on each.
+- The compact comparators raised the residual gain error of the extracted core at tt from +4.3% to +8.7% (benches/gain.sp, one sample without mismatch, reltol 1e-4, runs of 2026-12-22). Cause: each comparator's output M (L, H) ran on the channel track two above V1's, with nothing between them over V1's span, and carried 0.20 fF to V1 against 3 aF for MB. The SR latch holds a decision for the whole cycle, so each change of decision left about 0.36 fC on C1, and the decisions follow the residual. Removing those three capacitors from the extracted deck gave +4.8% at tt, moving them to the complements +0.9%. Fix: V1 and the reference share the track next to the input pair, and a VSS shield tied to the rail at both ends runs between them and the rest of the channel (doc/layout.md, Comparators); each output now carries 3 to 6 aF to V1. CMP1's track as the shield instead raised V1's coupling to CMP1 from 1.05 to 1.65 fF, moved M and H 3 mV at ss, and at tt the settle run read a wrong select; it was dropped.
+- With V1 shielded, H at ff held its last decision over about 1 mV: on a 0.5 mV staircase it rose at 1.5 mV below VREFH and fell at 2.5 mV below it, in the earlier drawing as in the shielded one, and the comparator bench's settle run at ff read a wrong select on the step 1.5 mV below H's threshold. The schematic showed no such band. Cause: each output ran beside the latch node whose fall it follows (M beside LP), so an SR latch flip that starts while LP and LN are still resolving pushes them back; removing the outputs' capacitance to the inner nodes from the extracted deck removed the band. Swapping M and MB turned it into a band where H changed its decision every cycle. Fix: a second VSS shield between LP and LN and the outputs, on the same two risers as the first, so each output carries 0.15 to 0.18 fF to each latch node, equal within 0.012 fF; the band is gone on the 0.5 mV staircase. A first version whose lower shield was shorter left LN 0.2 fF more wiring than LP and moved the offsets by up to 3 mV.
+- With the outputs shielded, the extracted core read +4.9% at tt, -1.9% at ss and +13.1% at ff (benches/gain_core.py, runs of 2026-12-22), above the +11.8% of the earlier drawing at ff. Cause: V1 dropped on metal 3 from its landing in the channel across the NMOS row, over the pair's tail straps and over the tail, XP and CMP1 bars, which put 0.22 fF between V1 and each comparator's XP and tail. Removing those six capacitors from the extracted deck gave +11.2% at ff, removing V1's 1.05 fF to CMP1 +12.6%, and holding CMP1 low +12.2%. Fix: both inputs drop on metal 4, which leaves 0.18 and 0.15 fF; the core reads +4.5%, -1.9% and +12.0%. The rest of the error at ff stays with the comparators idle and is not traced.
 
 ## Model and its block runs
 

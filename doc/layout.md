@@ -71,18 +71,18 @@ Each comparator is one block drawn the detector's way, with every device of the 
 | 7 to 12 | gate-charge dummy XM24, input pair XM2 XM2 XM3 XM3, gate-charge dummy XM25 |
 | 13 to 18 | the mirror image: precharge of XN over the tail's other half, XM7 over XM5, precharge of LN, inverter LN to SN, SR latch NOR on SN (OUT side) |
 
-The StrongARM nodes have fixed channel tracks. LP and LN lie on neighbouring tracks between the comparator's own outputs M and MB, which hold until the SR latch flips, after the decision. V1 and the reference take the two tracks nearest the input pair, and CMP1 the track at the far side of the channel. CMP1's riser sits on the block's centre line between the V1 and reference gates. Both inputs leave at the block's lower edge, while CMP1 and the outputs leave at the upper one. No net of one comparator runs beside another's: there are 4 um and the supply pins between neighbouring blocks.
+The channel between the rows holds fixed tracks, from the input pair up: V1 and the reference on one track, each over its own half of the block; a VSS shield; LP and LN side by side; a second VSS shield; the outputs M and MB; and CMP1 at the far side. Both shields run between the same two gaps, 4.7 and 23.7 um from the block's left edge, where a metal 1 riser in each ties them to the VSS rail. The outputs hold a decision for the whole cycle, and charge that they couple onto V1 stays on C1, so the lower shield keeps them off V1: each output carries 3 to 6 aF to V1. The SR latch can flip while LP and LN are still resolving, so the upper shield keeps the outputs' edges off the latch: each output carries 0.15 to 0.18 fF to each of LP and LN, equal within 0.012 fF, and the shields give LP and LN the same wiring. CMP1's riser sits on the block's centre line between the V1 and reference gates. Both inputs leave at the block's lower edge, while CMP1 and the outputs leave at the upper one. Each input drops from its landing in the channel across the NMOS row, over the pair's tail and drain straps and the CMP1, drain and tail bars below them, so it drops on metal 4: on metal 3 it put 0.22 fF between V1 and each of XP and the tail, on metal 4 0.18 and 0.15 fF. No net of one comparator runs beside another's: there are 4 um and the supply pins between neighbouring blocks.
 
 Wiring of the comparators' nodes in the extracted netlist (capacitance to every other net; the inner nodes of the three comparators agree within 0.05 fF):
 
 | node | wiring |
 |---|---|
-| LP, LN | 9.0 fF, 9.0 fF |
-| XP, XN | 5.2 fF, 5.1 fF |
-| SP, SN | 3.4 fF, 3.1 fF |
-| outputs (L, M, H and their complements) | 10.0 to 11.3 fF |
+| LP, LN | 9.6 fF, 9.6 fF |
+| XP, XN | 5.3 fF, 5.2 fF |
+| SP, SN | 3.4 fF, 3.2 fF |
+| outputs (L, M, H and their complements) | 11.4 to 11.8 fF |
 
-V1 carries 1.05 fF to CMP1, 0.35 fF from each comparator, as much as each reference carries. Most of it lies in the gate-charge dummies, whose drain and source are CMP1 beside a gate on the input.
+V1 carries 0.91 fF to CMP1, 0.30 fF from each comparator, as much as each reference carries. Most of it lies in the gate-charge dummies, whose drain and source are CMP1 beside a gate on the input.
 
 ## Matching
 
@@ -98,22 +98,22 @@ D is a dummy with every terminal on its rail, which LVS drops. The comparator's 
 
 ## Results
 
-Run of `signoff run signoff/lasmir_stage1.toml -j 3` on 2026-12-22 on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1. DRC, LVS, extraction, the droop and comparator rows at tt, ss and ff and the planted fault (C1 unit left as a dummy, caught by LVS) passed.
+Run of `signoff run signoff/lasmir_stage1.toml` on 2026-12-22 on the GDS drawn from the current schematic netlist, extracted netlist (capacitance only), folder build/signoff/lasmir_stage1. DRC, LVS, extraction, the droop and comparator rows at tt, ss and ff and the planted fault (C1 unit left as a dummy, caught by LVS) passed. The residual gain row failed at ff, so the verdict was SIGNOFF FAIL, and the row stands on the pending list.
 
 | check | result |
 |---|---|
 | DRC (KLayout deck and Magic full rules) | no violation |
 | LVS | 155 devices and 19 ports match |
-| area (stage1_core.area_um2) | 24,560 um2 |
-| wiring capacitance (stage1_core.wiring_fF) | 1,040 fF |
+| area (stage1_core.area_um2) | 24,635 um2 |
+| wiring capacitance (sum of the extracted netlist's capacitors) | 1,057 fF |
 
 The droop bench (benches/droop_core.sp) runs two copies of the extracted core with the project's follower and delay unit as bench parts. One gets a pair one tap delay apart, the other a zero pair from a second driver on the same source, and the unit is the difference of their steps, so a detector offset is not taken for residual charge. A unit of zero or less makes the figure fail.
 
 | corner | one-tap step | zero-pair step | unit | droop over one cycle | droop, share of the unit |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 18.0 mV | 2.08 mV | 15.9 mV | 0.020 mV | 0.12% |
-| ss, 1.62 V, -40 C | 20.2 mV | 0.43 mV | 19.8 mV | 0.027 mV | 0.14% |
-| ff, 1.98 V, 125 C | 17.8 mV | 3.05 mV | 14.7 mV | 0.023 mV | 0.16% |
+| tt, 1.8 V, 27 C | 19.1 mV | 3.16 mV | 15.9 mV | 0.019 mV | 0.12% |
+| ss, 1.62 V, -40 C | 20.2 mV | 0.43 mV | 19.8 mV | 0.021 mV | 0.10% |
+| ff, 1.98 V, 125 C | 17.8 mV | 3.11 mV | 14.7 mV | 0.022 mV | 0.15% |
 
 On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21).
 
@@ -121,16 +121,26 @@ The comparator bench (benches/comparator.py) runs stage 1 with the extracted cor
 
 | corner | L, M and H from VREFL, VREF and VREFH | smallest gap between thresholds | CMP1 to settled selects, worst |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | -1.6, -1.5 and -1.7 mV | 36.0 mV | 1.98 ns |
-| ss, 1.62 V, -40 C | -1.6, -0.9 and -0.4 mV | 33.0 mV | 4.40 ns |
-| ff, 1.98 V, 125 C | -1.7, -2.0 and -2.9 mV | 39.0 mV | 1.50 ns |
+| tt, 1.8 V, 27 C | -1.6, -1.5 and -1.7 mV | 36.0 mV | 1.96 ns |
+| ss, 1.62 V, -40 C | -1.6, -0.9 and -0.4 mV | 33.0 mV | 4.47 ns |
+| ff, 1.98 V, 125 C | -1.7, -2.0 and -2.9 mV | 39.0 mV | 1.44 ns |
 
-The rows hold each offset within 8 mV, each gap above 20 mV and the selects settled within 5.1 ns, 1 ns before OCLK. The schematic core reads -1.6, -0.8 and -0.4 mV and 1.55 ns at ss (runs of 2026-12-22), so the drawn comparators still take about 2.8 times the schematic's time there. LP and LN carry 9 fF of wiring that the schematic does not have.
+The rows hold each offset within 8 mV, each gap above 20 mV and the selects settled within 5.1 ns, 1 ns before OCLK. The schematic core reads -1.6, -0.8 and -0.4 mV and 1.55 ns at ss (runs of 2026-12-22), so the drawn comparators still take about 2.9 times the schematic's time there. LP and LN carry 9.6 fF of wiring that the schematic does not have.
+
+The residual gain deck (benches/gain_core.py) is benches/gain.sp with the extracted core in place of the schematic's, one sample without mismatch at reltol 1e-4 without bypass. The comparators clock on CMP1 and decide on V1 as in the converter, so what they put on V1 counts. The figure is the V1 step for a one-tap residual against the unit, from residuals of 0.2 and 0.8 tap.
+
+| corner | unit | one-tap step | error | offset c |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 16.16 mV | 16.89 mV | +4.52% | 0.750 unit |
+| ss, 1.62 V, -40 C | 21.62 mV | 21.22 mV | -1.86% | 0.224 unit |
+| ff, 1.98 V, 125 C | 15.95 mV | 17.86 mV | +12.00% (miss) | 0.670 unit |
+
+The schematic core reads +0.25% at tt and +0.34% at ff (make gain, 2026-12-21). On the extracted core with CMP1 held low, so that the comparators never clock, an earlier version of this drawing read +4.2% at tt and +12.2% at ff, so most of the error at ff lies in the core's wiring with the comparators idle, and it is not traced (doc/design_notes.md, Stage 1 core schematics and layout).
 
 ## Open
 
 - X and Y carry about 6 and 11 fF of wiring, above the 3 fF aimed for. Most of it is the metal 1 riser that joins the drains above and below across both rows, and the gate poly and contact strips of the devices. Wider gaps between columns raised X to 6.9 fF, so coupling to the neighbouring stubs is not the main part. A flop with shared diffusions would need devices drawn without the kit's generators.
 - V1 carries 46 fF of wiring, about a fifth of C1, which lowers the unit step.
 - Separate guard rings per finger in the pump make its rows large.
-- On the extracted core the residual gain bench (benches/gain.sp, one sample without mismatch, run of 2026-12-22) reads an error of +8.7% at tt, against +0.25% on the schematic, and the offset c 0.75 unit. The comparators still decide on V1 in that bench, and their kickback moved the figure with the comparators' drawing (+4.5% with an earlier one), which is not traced.
+- The residual gain row fails on the extracted core at ff (+12.0% against 5%), and reads +4.5% at tt, close to the limit, against +0.25% on the schematic; the offset c reads 0.75 unit at tt against 0.055.
 - Wire resistance is not extracted, and antenna rules are not run.
