@@ -52,7 +52,7 @@ Figures from the schematic, from the CI run of commit d227c83 on 2026-12-21 (`.c
 | output path logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL around the model | local CI run of e67cb2e |
 | output path setup and hold slack, slow and fast corners, 5% derate; route violations | 3.03 ns, 0.21 ns; 0 | | | 0 ns, 0 ns; 0 | routed netlist (sky130hd) | local CI run of e67cb2e |
 
-At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI runs of 90ad627 and e67cb2e), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain row's 16 mismatch samples on the schematic core are out of CI (see Simulation settings and cost). On the drawn and extracted core, one sample without mismatch, the residual gain error reads +4.52%, -1.86% and +12.00% at tt, ss and ff (signoff/lasmir_stage1.toml, run of 2026-12-22), so the row fails on the extracted core at ff; the schematic core reads +0.25% and +0.34% at tt and ff. The extracted core alone has an area of 24,635 um2 and 1,057 fF of wiring, and its zero pair steps V1 by 3.16, 0.43 and 3.11 mV at tt, ss and ff (same run).
+At every corner the 24-code means lie within 0.07 LSB of a line of slope 1, and stage 1 stays within its range: L never fired. The offset c lies inside the plan's range at every corner and interval on the transfer bench's scale, which counts the residual from the mid-supply crossings of T1 and FBI. Counted from where tap 8 crosses its complement, which is where the flops decide (aperture within 0.03 tap), the stage 1 block deck reads 0.055, -0.12 and 0.10 unit at tt, ss and ff (local CI runs of 90ad627 and e67cb2e), and the model's mean codes put the converter's about 0.25 unit above the deck's at tt. The pump switches were made small, which brought the stage 1 leak at ff from -1.06% to -0.17% and raised c, and path B's P0 extra delay, two inverters after FBI, gave way to a gate load on LF (doc/design_notes.md, Stage 1). The residual gain row's 16 mismatch samples on the schematic core are out of CI (see Simulation settings and cost). On the drawn and extracted core, one sample without mismatch, the residual gain error reads +4.52%, -1.86% and +12.00% at tt, ss and ff (signoff/lasmir_stage1.toml, run of 2026-12-22), so the row fails on the extracted core at ff; the schematic core reads +0.25% and +0.34% at tt and ff. The extracted core alone has an area of 24,635 um2 and 1,057 fF of wiring, and its zero pair steps V1 by 3.16, 0.43 and 3.11 mV at tt, ss and ff (same run); at tt it stepped 2.08 mV before the comparators were shielded, a shift that is not traced (doc/layout.md, Results).
 
 The supply current by block at tt, 1.8 V, 27 C while converting at 8.48 tap delays (benches/block_current.py, CI run), and at ff, 1.98 V, 125 C powered down:
 

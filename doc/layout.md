@@ -115,7 +115,7 @@ The droop bench (benches/droop_core.sp) runs two copies of the extracted core wi
 | ss, 1.62 V, -40 C | 20.2 mV | 0.43 mV | 19.8 mV | 0.021 mV | 0.10% |
 | ff, 1.98 V, 125 C | 17.8 mV | 3.11 mV | 14.7 mV | 0.022 mV | 0.15% |
 
-On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21).
+On the schematic, whose detector and pump carry no wiring, the zero pair steps V1 by -3.05 mV at tt, -5.41 mV at ss and -2.61 mV at ff (`signoff sim signoff/lasmir_stage1.toml droop --corner CORNER --schematic`, 2026-12-21). On the drawing of commit 5494149, before the comparators' shields, the zero pair stepped V1 by 2.08 mV at tt (`signoff sim signoff/lasmir_stage1.toml droop --corner tt`, 2026-12-22), and with the shields alone by 3.14 mV (the same deck by hand on that extraction). The comparators stay in precharge in this bench, and the gain deck's offset c at tt stayed at 0.75 unit, so the shift is not charge of the residual; its cause is not traced.
 
 The comparator bench (benches/comparator.py) runs stage 1 with the extracted core, its D1 decode loaded by four P2 legs of the edge select, and V1 forced through 10 kOhm at the converter's CMP1, RST1 and SELP2 timing. A staircase of V1 in 3 mV steps gives each threshold as the midpoint of the two steps where the comparator's output changes, and a second run repeats those two steps, each after a cycle on the other side, for the time from CMP1 to the last edge of the selects.
 
