@@ -135,6 +135,8 @@ The project's CI failed on commit 326ae4e after 6,256 s (exit status 2); the par
 
 The local CI run of commit 5ed2b04 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-22 04:07 to 05:00) took 3,208 s, 53 minutes, and ended with exit status 0: SIGNOFF OPEN for signoff/lasmir.toml, where everything that failed is on the pending list, and SIGNOFF PASS for signoff/lasmir_stage1.toml, the two side by side. The machine's busy CPU over the run (/proc/stat, sampled every 30 s) came to 385 core-minutes, with up to 18 simulators at once and at least 1.9 GB free. Every figure of signoff/lasmir.toml equalled that of the local CI run of e67cb2e, and the active power read 1.426 mW.
 
+The local CI run of commit 06f7dc2 (`.ci/run` on a fresh clone beside a copy of shared/, with an empty HOME, on this 8-core machine, 2026-12-22 21:46 to 23:31) took 6,300 s, 105 minutes, and ended with exit status 0: SIGNOFF OPEN for both configurations, where everything that failed is on the pending list (for the drawn core, residual_gain at ff). The machine's busy CPU over the run (/proc/stat, sampled every 30 s) came to 784 core-minutes, with up to 18 simulators at once and at least 1.6 GB free; the transfer bench's second round of intervals started after 60 minutes and ended the run, so the run stays well short of the 120 minutes allowed but far above the 30 aimed at. Every figure of signoff/lasmir.toml equalled that of the local CI run of 5ed2b04. The run before it, on aaef305, was stopped after 33 minutes, once its comparator bench at tt had passed signoff's default 30 minutes beside the converter benches; the drawn core's comparator and gain benches now get 120 minutes.
+
 | bench | work in CI | plan's budget (core-minutes) |
 |---|---|---|
 | transfer | 3 corners x 5 intervals x 30 cycles at reltol 1e-3, and a tap-delay run each | 285 |
@@ -151,7 +153,7 @@ The local CI run of commit 5ed2b04 (`.ci/run` on a fresh clone beside a copy of 
 
 The whole converter converts at tt, ss and ff on the schematic: the function, static transfer, wake-up, active power, power-down, droop, stability, pump leak and stage 1 range rows are met at every corner where they apply. The stage 1 core is drawn, passes DRC and LVS and meets the droop row extracted, but on the extracted core the offset c would lie near 1.1 unit at tt and ff, so the rows that the specification judges on an extracted stage 1 are judged here on the schematic. Its comparators meet the project's rows extracted: every threshold lies within 2.9 mV of its reference, and the D1 selects settle at most 4.47 ns after CMP1, at ss (benches/comparator.py). Its residual gain error, one sample without mismatch, reads +4.52% at tt, -1.86% at ss and +12.00% at ff (benches/gain_core.py, run of 2026-12-22): the row fails on the extracted core at ff.
 
-The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of 5ed2b04 (`make datasheet`). The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
+The real-number model, its model_fft bench, the output path's logic bench, reset test and stock flow are built. The in-band row is met on the model at tt and ff (0.35 and 0.41 ps) and missed at ss (0.61 ps), each at 8.0 tap delays, where the sine crosses a tap boundary and the residual gain error of the stage 1 block deck leaves a step at every code change; inside the tap the model reads 0.14 ps (doc/design_notes.md, Model and its block runs). The model's mean codes lie 0.25 LSB below the transistors' at tt, an offset common to every interval, because the stage 1 block deck clocks two sampler flops on FBI where the converter clocks sixteen; with sixteen the deck's c closes most of the gap, but its gain error then puts the model's in-band error at tt to 0.74 ps, so both rows wait on the residual gain. The model's planted circuit fault, pump 2 biased from the OTA's line, runs in CI: the block decks run once for model_fft and the transfer bench's model at a corner (build/shared_runs), and a fault's copy of the build keeps them, so only the patched stage 2 deck runs again (the faults check took 119 s in the local CI run of e67cb2e). signoff does not count it as caught while inband_error fails at ss without it, so it stands on the pending list. doc/datasheet.md is generated from the tables of the local CI run of 06f7dc2 (`make datasheet`). The power benches in CI still co-simulate the output path, which on the kit's cells puts the active power at 1.512 mW.
 
 Not met, and on the pending list: the residual gain row, which fails on the extracted core at ff (+12.00% against 5%, one sample without mismatch in signoff/lasmir_stage1.toml) and whose 16 mismatch samples on the schematic, at about 9 minutes of one core each, are left out of CI, the in-band row at ss and the model's agreement. Also open: the converter settings are not shown converged to 0.02 unit per event, a converter cycle costs 38 to 61 s of one core against 30 s, the converter benches do not yet run the extracted core, the review runs at ss and ff, and two stage 2 misses at crossed corners. The active power reads 1.428 mW with the output path co-simulated, as CI judges it, 1.512 mW with the output path on the kit's cells and 1.504 mW with the extracted stage 1 core, both above the specification's 1.5 mW; the plan's 1.15 mW without the output path (pump 2, Cs and Cf at half scale) is not built.
 
