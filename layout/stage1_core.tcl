@@ -345,6 +345,13 @@ proc mos_unit {model width length polarity} {
 
 # PLAN
 # Columns, units and terminals, risers in the gaps, and tracks in each zone.
+# A span on a track keeps 0.8 um from every other span on it.
+proc clear_of {low high spans} {
+    foreach span $spans {
+        if {$low < [lindex $span 1] + 0.8 && $high > [lindex $span 0] - 0.8} {return 0}
+    }
+    return 1
+}
 proc plan_block {prefix columns exits} {
     global hand_devices detector_gap
     set count {}
@@ -519,7 +526,8 @@ proc plan_block {prefix columns exits} {
             set track [dict get $fixed $key]
             foreach shield $shields {
                 lassign $shield - zone shield_track shield_low shield_high
-                if {$zone eq [lindex $key 1] && $track == $shield_track && $low < $shield_high + 0.8 && $high > $shield_low - 0.8} {
+                if {$zone eq [lindex $key 1] && $track == $shield_track
+                        && ![clear_of $low $high [list [list $shield_low $shield_high]]]} {
                     error "track of [lindex $key 0] in $prefix crosses the shield"
                 }
             }
@@ -533,13 +541,8 @@ proc plan_block {prefix columns exits} {
         lassign $item key low high
         set zone [lindex $key 1]
         for {set track 0} {$track < 100} {incr track} {
-            set free 1
-            if {[dict exists $occupied [list $zone $track]]} {
-                foreach span [dict get $occupied [list $zone $track]] {
-                    if {$low < [lindex $span 1] + 0.8 && $high > [lindex $span 0] - 0.8} {set free 0; break}
-                }
-            }
-            if {$free} break
+            if {![dict exists $occupied [list $zone $track]]
+                    || [clear_of $low $high [dict get $occupied [list $zone $track]]]} break
         }
         dict lappend occupied [list $zone $track] [list $low $high]
         dict set tracks $key [list $track $low $high]
